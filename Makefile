@@ -1,0 +1,32 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+
+all: gds decks
+
+# the checkout itself goes on the path, as an editable install would put it
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	    print("\n".join(p["dependencies"] + p["optional-dependencies"]["test"]))' > $(VENV)/requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
+	pwd > $$($(PY) -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/aucor.pth
+	touch $@
+
+gds: $(VENV)/ready
+	$(PY) cells/library.py build/gds
+
+decks: $(VENV)/ready
+	$(PY) benches/aucor/make_decks.py
+
+test: all
+	$(PY) -m pytest -q
+	signoff run signoff/aucor.toml
+	signoff run signoff/cfdda.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+.PHONY: all gds decks test clean

@@ -1,0 +1,138 @@
+"""Transistor primitives: one multi-finger device and the interdigitated pair."""
+
+import klayout.db as db
+
+from . import tech
+from .cell import Cell
+from .rings import clearance, draw_ring, link_gate, link_track
+from .row import Finger, Row
+
+
+def _size(type, w, l):
+    if type not in tech.DEVICES:
+        raise ValueError(f"unknown device type {type!r}; use one of {', '.join(tech.DEVICES)}")
+    w_units, l_units = tech.um(w), tech.um(l)
+    if l_units < tech.L_MIN:
+        raise ValueError(f"L = {l} um is under the 5 V device's {tech.L_MIN * tech.DBU} um")
+    if w_units < tech.W_MIN:
+        raise ValueError(f"W = {w} um is under the kit's {tech.W_MIN * tech.DBU} um")
+    return w_units, l_units
+
+
+def _count(value, what):
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise ValueError(f"{what} must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def _ring_kind(type):
+    return "ptap" if type == "nfet" else "nwell"
+
+
+def _enclose(cell, row, type, body):
+    """Put the row inside its own guard ring on the body net and join the body tracks to it."""
+    inner = clearance(cell, _ring_kind(type))
+    sides = draw_ring(cell, inner, tech.TAP_WIDTH, _ring_kind(type), body)
+    for net, track in row.track_boxes.items():
+        if net == body:
+            link_track(cell, track, sides)
+    for net, strip in row.gate_boxes.items():
+        if net == body:
+            link_gate(cell, strip, sides)
+
+
+def _pins(cell, row, skip=()):
+    for net, track in row.track_boxes.items():
+        if net not in skip:
+            cell.pin(net, tech.MET2, db.Box(*track))
+    for net, strip in row.gate_boxes.items():
+        if net not in skip:
+            cell.pin(net, tech.MET1, db.Box(*strip))
+
+
+def mos(type, w, l, fingers=1, name=None, ring=True):
+    """One multi-finger 5 V transistor; w is the width of one finger in um.
+
+    With ring=True the device sits in its own guard ring on B: a p+ tap ring for an
+    nfet, an n-well ring for a pfet. Ports are D G S B.
+    """
+    w_units, l_units = _size(type, w, l)
+    fingers = _count(fingers, "fingers")
+    name = name or f"{type}_w{w}_l{l}_f{fingers}".replace(".", "p")
+    cell = Cell(name, ports=["D", "G", "S", "B"])
+    regions = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
+    devices = {"M": dict(drain="D", gate="G", source="S", body="B")}
+    row = Row(type, w_units, l_units, [Finger("M", "G")] * fingers, regions, devices,
+              sd_tracks=["S", "D"]).draw(cell)
+    _pins(cell, row)
+    if ring:
+        _enclose(cell, row, type, "B")
+    else:
+        cell.ports.remove("B")
+    _mark_hv(cell)
+    return cell
+
+
+def pair_interdigitated(type, w, l, fingers, pattern="ABBABAAB", source="S", body=None,
+                        name=None, ring=True):
+    """Two matched devices A and B in one row, with one dummy gate at each end.
+
+    Each letter of `pattern` is a unit of two fingers that share a drain, so `fingers`
+    (per side) must be twice the count of A in the pattern times a whole number of
+    repeats. The dummies and the row's end regions sit on the body net, which is the
+    common source unless `body` names another net. Ports are DA DB GA GB and the source,
+    then the body if it differs.
+
+    The source region next to each dummy carries one finger's current where every other
+    carries two. With ABBA both end fingers are A, which gives A a smaller source drop
+    and a systematic offset of about 2 I R / fingers. The default ABBABAAB ends on A at
+    one side and B at the other and still shares one centroid.
+    """
+    w_units, l_units = _size(type, w, l)
+    fingers = _count(fingers, "fingers")
+    if not pattern or set(pattern) != {"A", "B"} or pattern.count("A") != pattern.count("B"):
+        raise ValueError(f"pattern {pattern!r} must hold A and B equally often")
+    per_repeat = 2 * pattern.count("A")
+    if fingers % per_repeat:
+        raise ValueError(f"{fingers} fingers a side do not fill whole repeats of {pattern!r} "
+                         f"({per_repeat} fingers a side each)")
+    body = body or source
+    units = pattern * (fingers // per_repeat)
+    name = name or f"pair_{type[0]}_w{w}_l{l}_f{fingers}".replace(".", "p")
+
+    ports = ["DA", "DB", "GA", "GB", source] + ([body] if body != source else [])
+    cell = Cell(name, ports=ports)
+    fingers_list = [Finger("DUMMY_L", body)]
+    regions = [body, source]
+    for letter in units:
+        fingers_list += [Finger(letter, "G" + letter)] * 2
+        regions += ["D" + letter, source]
+    fingers_list.append(Finger("DUMMY_R", body))
+    regions.append(body)
+    devices = {
+        "A": dict(drain="DA", gate="GA", source=source, body=body),
+        "B": dict(drain="DB", gate="GB", source=source, body=body),
+        "DUMMY_L": dict(drain=source, gate=body, source=body, body=body, dummy=True),
+        "DUMMY_R": dict(drain=source, gate=body, source=body, body=body, dummy=True),
+    }
+    sd_tracks = list(dict.fromkeys([body, source, "DA", "DB"]))
+    gate_tracks = ["GA", "GB", body]
+    row = Row(type, w_units, l_units, fingers_list, regions, devices,
+              sd_tracks=sd_tracks, gate_tracks=gate_tracks).draw(cell)
+    _pins(cell, row, skip=(body,) if ring else ())
+    if ring:
+        _enclose(cell, row, type, body)
+    elif body != source:
+        raise ValueError("a pair whose body differs from its source needs its ring")
+    _mark_hv(cell)
+    return cell
+
+
+def _mark_hv(cell):
+    """Thick-oxide marker over every diffusion and poly, merged with what the rings drew."""
+    grow = tech.HVI_ENC_DIFF
+    marker = (cell.region(tech.DIFF) + cell.region(tech.TAP) + cell.region(tech.POLY)).sized(grow)
+    marker = (marker + cell.region(tech.HVI)).merged()
+    hvi = cell.layer(tech.HVI)
+    cell.top.shapes(hvi).clear()
+    cell.top.shapes(hvi).insert(db.Region(marker.bbox()) if marker.count() > 1 else marker)

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The architecture plan was reviewed once, before design work began, by three reviewers who each looked for one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Only step 1 of the plan's order of work (Foundation) is built so far, so for most rows that column also names the later step that builds the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - With OUT wired directly to X (no Rf), the current-feedback crossover rises above 4 MHz and node A acts as a second integrator, so the loop oscillates. A DC sweep still converges and shows a clean gain error, which hides the fault.
+     - All benches keep Rf = 20 kOhm between OUT and X, and the difference sweep is run in the follower set-up.
+     - The transient of the difference bench, in which ±10 mV steps at both ends of the sweep must settle to the DC value at ss_m40_3v0, ff_85_3v6 and trim code 0, and an Rf = 0 deck in tests/cases that must fail that check. Not built yet. Step 3 (CFDDA sizing and schematic, every bench on the schematic) builds both.
+   * - R2
+     - high
+     - In the follower, X tracks OUT to within 30 mV and leaves the range of the input pairs beyond about 0.28 V of differential input. The swing figures then depend on the sign of random mismatch and on gmin. At ff, 85 C and 3.6 V the highest OUT was 1.78 V with an ideal buffer and 1.40 V with MN6 made 1 % narrow.
+     - Swing is measured in the non-inverting set-up with Rf = 20 kOhm and a gain of 12 or more, IN1 at VREF ± 0.2 V and a 100 kOhm load.
+     - The swing bench at all 17 corners. Outside CI the same bench is run with MN6 at ±1 % and with gmin at 1e-12 and at 1e-15, and the figure must move by less than 10 mV. Not built yet. Step 3 (CFDDA sizing and schematic, every bench on the schematic) builds it.
+   * - R3
+     - high
+     - An end dummy tied to a rail inside a source-tied input-pair well forward-biases the well. At ff, 85 C and 3.6 V one such dummy made a 2 uA pair draw 20.4 uA, and 20.3 uA with PD asserted, so both current rows fail. The first form of ``aucor check`` would have passed it.
+     - Dummies sit on the body net of their row (the well or ring net), which the intent file declares for each row, and each row ends on a source finger on that net. ``aucor check`` fails a dummy on any net other than that of its well.
+     - In step 1, ``pair_interdigitated`` puts its end dummies on the body net of the row and ends each row on a source finger on that net, and the p-channel pair test cell ``pair_p_w1_l1_f8`` sits in a separate n-well tied to its common source. The tests/cases GDS with rail-tied dummies in a source-tied well, which ``aucor check`` must fail, is not built yet and comes in step 2 (Matching primitives and ``aucor check``, with the dummy and ring faults). The follower and powerdown benches on a schematic that includes the dummies LVS keeps are not built yet. They come in step 3 (CFDDA sizing and schematic, every bench on the schematic) and step 4 (Control logic with co-simulation, power-down and trim benches).
+   * - R4
+     - high
+     - The current budget counted one class-AB replica branch at 1 uA, but the floating control needs two stacks carrying I_SB each (4 uA). It also assumed a PTAT spread of -40 % to +60 %, while the reference in the kit follows 1/R (a factor of 0.68 to 1.40) and 220 kOhm gives 0.39 uA rather than 0.5 uA. With those numbers the fourfold I_SB fault broke the 30 uA row at no corner.
+     - Each stack is budgeted at I_SB (17.9 uA at tt, about 25 uA worst case) and R is chosen by simulation (about 172 kOhm). The sizing script prints the supply current at all 17 corners, clean and with the I_SB source widened fourfold, and requires 10 % of margin on both sides of 30 uA.
+     - A sizing unit test that compares I0 with ngspice to within 10 % at tt_27_3v3, ff_85_3v6_rclow and ss_m40_3v0_rchigh. Not built yet, step 3 (CFDDA sizing and schematic, every bench on the schematic). The I_SB ``[[fault]]`` entry, whose report names the failing corners. Not built yet, step 5 (CFDDA layout, extraction and the two circuit faults).
+   * - R5
+     - medium
+     - The offset budget took half of the mirror term (2·(gm_n/gm_p)·σ(ΔVT)) and half of the tail term (ΔI_T over the gm of one device), and left out the X-stage copies, which reach the output through Rf. Corrected, 3σ plus systematic offset came to 12.8 to 13.7 mV against 15 mV, so a 40-sample fixed-seed run would pass or fail by chance. Halving both W and L of MP1 would not break the row either.
+     - Quad W = L = 14 um, tails W = L = 20 um, mirror WL = 400 um², and X-stage copies built from unit fingers in common-centroid arrays, with all terms in the budget. The shrink fault halves W of MP1 and keeps L.
+     - A sizing unit test that puts 1 mV in series with each gate and compares the output with the hand coefficient. Not built yet, step 3 (CFDDA sizing and schematic, every bench on the schematic). ``make mc500`` at tt and ss_m40_3v0, compared with the 40-sample figure and the σ from the script. Not built yet, step 6 (Views, the 500-sample run and the corner-crossing study).
+   * - R6
+     - medium
+     - With only PD and TRIM[2:0], the Verilog controller could not order power-up (reference first, then output stage). The output pair left its rails while I0 was still zero, and a running trim change from 3 to 4 could pass through 0 or 7 when the bits skew.
+     - A bias-good detector inside the block holds the output pair until the reference runs. The controller moves the applied code by one LSB per clock and raises ready a fixed count of cycles after PD falls.
+     - The powerdown bench releasing PD during and after a 1 ms VDD ramp at ss_m40_3v0_rchigh and ff_85_3v6, printing wake_us and the peak OUT excursion. The trim bench stepping from 3 to 4 and from 7 to 0 while running, with 1 ns of skew between bits. The Icarus testbench of the controller. Not built yet. Step 4 (Control logic with co-simulation, power-down and trim benches) builds all three.
+   * - R7
+     - medium
+     - KLayout picks source and drain from the geometry, so a rule of "gate tied to its source" would also accept a diode-connected end finger (MN5 in the mirror row) as a dummy. Deleting the dummy beside MN5 would then pass.
+     - A dummy is a device whose gate and outer diffusion are both on the dummy net declared for its row. A second dummy fault patches the mirror generator.
+     - The mirror-row ``[[fault]]``, and a tests/cases input with a correct dummy whose extraction swaps source and drain, which must pass. Not built yet. Step 2 (Matching primitives and ``aucor check``, with the dummy and ring faults) builds both.
+   * - R8
+     - medium
+     - The plan named the wrong edge as the slow one. X sinks freely through MN7 but sources only I(MP12), so the rising edge is limited to I(MP12)/(k·Cz), 37.5 mV/us at tt and about 20 mV/us at the slow corner. The hand check in the datasheet would have carried the swapped edge.
+     - The text is corrected, and MP12 is sized for the rising edge.
+     - The step bench, with the rising slew within ±30 % of I(MP12)/(k·Cz) at tt_27_3v3 and ss_m40_3v0_rchigh and a faster falling edge, and the recovery time after the low-rail overdrive of the swing bench. Not built yet. Step 3 (CFDDA sizing and schematic, every bench on the schematic) builds both.
+   * - R9
+     - low
+     - No row limited the phase margin, and the bandwidth row is only a minimum, so a follower that peaks or is barely stable would pass.
+     - A locked row requires a follower phase margin of at least 45 degrees at all corners with the default code. The project also holds all trim codes to 45 degrees as a goal.
+     - The loop measurement with a Tian probe in the follower bench. Not built yet, step 3 (CFDDA sizing and schematic, every bench on the schematic). The trim bench at ss_m40_3v0_rchigh with code 0. Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches).
+   * - R10
+     - low
+     - At ss, -40 C and 3.0 V the tail had about 0 V of margin with a 1.2 V input (VSG 1.38 V against a tail knee of about 0.4 V at gm/Id 5). In addition, 200 mV of differential input steers about 86 % of a tail, not less than 60 %.
+     - VREF is lowered to 0.9 V, which puts the inputs at 0.7 V to 1.1 V. The sizing script checks that each tail loses at most 1 % of its current at the top of that range, and prints the X-loop gain at ±200 mV.
+     - A DC sweep of the common mode from 0.7 V to 1.1 V at ss_m40_3v0 that prints both tail currents, and the loop-gain check of the sizing script (above 100). Not built yet. Step 3 (CFDDA sizing and schematic, every bench on the schematic) builds both.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised four more cases. Each sets a rule that a bench or block still to be built must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Case
+     - Rule
+     - Status
+   * - In a follower whose load returns to VREF, the wake-up row can pass while the amplifier is still off.
+     - The powerdown bench holds IN1 at 0.7 V and then at 1.1 V with the load to VREF, times OUT to within 1 % of V1 - V2 + V3, and reports the worse of the two.
+     - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The rule stands in the pending row of ``wake_time``.
+   * - Phase margin is not measured at gains above 1.
+     - The sizing script adds the capacitance of node A to the loop gain, and the gain bench prints the phase margin at gains 2, 4 and 8. Each must reach 45 degrees at all corners before layout starts.
+     - Not built yet, step 3 (CFDDA sizing and schematic, every bench on the schematic). The project's row ``gain_phase_margin`` in signoff/cfdda.toml holds it and is pending.
+   * - During a supply ramp, ready can rise before OUT is valid.
+     - The controller gets a supply-good input that keeps PD asserted and the ready counter cleared until VDD reaches 3.0 V. The ramp run checks that ready does not rise before OUT has settled.
+     - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The project's row ``ready_after_settled`` in signoff/cfdda.toml holds it and is pending.
+   * - At gain 8, waking up to a high output level can take longer than 100 us.
+     - wake_us includes a gain-8 case that starts from Z = 0 with IN1 at 1.1 V. I(MP12) is raised within the current budget, or Z is precharged during wake-up, until that case meets 100 us. The ready count is set from the worst case.
+     - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The rule stands in the pending row of ``wake_time``.

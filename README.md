@@ -1,0 +1,48 @@
+# Aucor
+
+Aucor is a Python library of layout primitives for the SKY130 5 V transistors
+(sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5), drawn with klayout.db.
+Each primitive returns one cell that carries its layout, its SPICE subcircuit, its pins and
+its device list, and can be written out as NAME.gds and NAME.spice and signed off alone.
+The first block built from it is a 3.3 V microwatt current-feedback differential difference
+amplifier (CFDDA).
+
+## Use
+
+```
+make          # builds the library's test cells under build/gds and writes the bench decks
+make test     # unit tests, then the sign-off of the library and of the CFDDA
+```
+
+`make` sets up its own Python environment in build/venv from pyproject.toml (klayout and
+pytest from PyPI). `.ci/run` does the same from a clean clone and then runs `make test`.
+
+```python
+from aucor import mos, pair_interdigitated
+
+cell = pair_interdigitated("pfet", w=1, l=1, fingers=8, source="S")
+cell.write("build/gds")   # pair_p_w1_l1_f8.gds and pair_p_w1_l1_f8.spice
+```
+
+| primitive | draws | ports |
+|---|---|---|
+| `mos(type, w, l, fingers)` | one multi-finger transistor in its own guard ring on B | D G S B |
+| `pair_interdigitated(type, w, l, fingers, pattern, source, body)` | two matched devices in one row, an end dummy on the body net at each end, in a ring on the body net | DA DB GA GB S (and the body) |
+| `ptap_ring(inner, width, net, around)` | a closed p+ tap ring on li1 and met1 | the net |
+| `nwell_ring(inner, width, net, around)` | a closed n+ tap ring in an n-well on the named net | the net |
+
+W is the width of one finger, and sizes are in um on the 5 nm grid. doc/library.rst
+describes the drawing and the library's benches.
+
+## Tools
+
+The project needs the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later, GNU make, and
+the sign-off command `signoff`, which runs KLayout, Magic, netgen and ngspice. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands on signoff/pending, which `make test` prints.
+
+## Status
+
+`signoff run signoff/aucor.toml` ends SIGNOFF PASS on the twelve test cells of
+cells/library.py. The CFDDA is not designed yet, so `signoff run signoff/cfdda.toml` ends
+SIGNOFF OPEN, with every row, cell and fault of its specification on signoff/pending.
