@@ -19,10 +19,14 @@ gds: $(VENV)/ready
 decks: $(VENV)/ready
 	$(PY) benches/aucor/make_decks.py
 
+# each step prints its wall time, for the CI log
+TIMED = $(PY) -c 'import subprocess, sys, time; t = time.time(); r = subprocess.call(sys.argv[1:]); \
+	print(f"wall time {time.time() - t:.1f} s:", *sys.argv[1:]); sys.exit(r)'
+
 test: all
-	$(PY) -m pytest -q
-	signoff run signoff/aucor.toml
-	signoff run signoff/cfdda.toml
+	@$(TIMED) $(PY) -m pytest -q
+	@$(TIMED) signoff run signoff/aucor.toml
+	@$(TIMED) signoff run signoff/cfdda.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
