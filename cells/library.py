@@ -24,7 +24,7 @@ CELLS = {
     "pfet_w4_l8_f1": lambda: mos("pfet", 4, 8, 1),
     "pfet_w4_l8_f2": lambda: mos("pfet", 4, 8, 2),
     # n-channel pair on the substrate, common source on VSS
-    "pair_n_w1_l1_f8": lambda: pair_interdigitated("nfet", 1, 1, 8, source="S"),
+    "pair_n_w1_l1_f8": lambda: pair_interdigitated("nfet", 1, 1, 8, source="VSS"),
     # p-channel pair in its own n-well tied to the common source, as the CFDDA's input pairs
     "pair_p_w1_l1_f8": lambda: pair_interdigitated("pfet", 1, 1, 8, source="S"),
     # the public rings drawn around a bare device, 1 um clear of its contents
