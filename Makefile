@@ -19,14 +19,13 @@ gds: $(VENV)/ready
 decks: $(VENV)/ready
 	$(PY) benches/aucor/make_decks.py
 
-# each step prints its wall time, for the CI log
-TIMED = $(PY) -c 'import subprocess, sys, time; t = time.time(); r = subprocess.call(sys.argv[1:]); \
-	print(f"wall time {time.time() - t:.1f} s:", *sys.argv[1:]); sys.exit(r)'
+# each step prints its wall time, for the CI log; a failing step stops make
+timed = @start=$$(date +%s) && $(1) && echo "wall time $$(( $$(date +%s) - start )) s: $(1)"
 
 test: all
-	@$(TIMED) $(PY) -m pytest -q
-	@$(TIMED) signoff run signoff/aucor.toml
-	@$(TIMED) signoff run signoff/cfdda.toml
+	$(call timed,$(PY) -m pytest -q)
+	$(call timed,signoff run signoff/aucor.toml)
+	$(call timed,signoff run signoff/cfdda.toml)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
