@@ -2,6 +2,9 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 
+# the checkout's own aucor comes first, also in a copy of the project that a fault patches
+export PYTHONPATH := $(CURDIR)
+
 all: gds decks
 
 # the checkout itself goes on the path, as an editable install would put it

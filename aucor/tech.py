@@ -27,6 +27,10 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -34,8 +38,8 @@ HVI = (75, 20)
 HVNTM = (125, 20)
 BOUNDARY = (235, 4)
 
-LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, LI1: LI1_LABEL}
-PIN_OF = {MET1: MET1_PIN, MET2: MET2_PIN}
+LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL, LI1: LI1_LABEL}
+PIN_OF = {MET1: MET1_PIN, MET2: MET2_PIN, MET3: MET3_PIN}
 
 # devices
 DEVICES = {
@@ -115,6 +119,16 @@ M2_ENC_VIA_END = um(0.085)   # m2.5
 M2_WIDTH = um(0.14)          # m2.1
 M2_SPACE = um(0.14)          # m2.2
 M2_AREA = 0.0676             # m2.6, um2
+
+# via2 and met3
+VIA2_SIZE = um(0.2)          # via2.1a
+VIA2_SPACE = um(0.2)         # via2.2
+M2_ENC_VIA2 = um(0.04)       # via2.4
+M2_ENC_VIA2_END = um(0.085)  # via2.5
+M3_ENC_VIA2 = um(0.065)      # m3.4
+M3_WIDTH = um(0.3)           # m3.1
+M3_SPACE = um(0.3)           # m3.2
+M3_AREA = 0.24               # m3.6, um2
 
 # latch-up
 TAP_REACH = um(15.0)         # LU.2, LU.3
