@@ -22,7 +22,8 @@ class Device:
     w: int                      # per finger, database units
     l: int
     fingers: int
-    finger_x: list = field(default_factory=list)   # gate centres, database units
+    finger_x: list = field(default_factory=list)   # channel centres, database units
+    finger_y: list = field(default_factory=list)
     drain: str = ""
     gate: str = ""
     source: str = ""
@@ -95,7 +96,8 @@ class Cell:
                     continue
                 target.insert(shape, move)
         for device in other.devices:
-            copy = Device(**{**device.__dict__, "finger_x": [x + dx for x in device.finger_x]})
+            copy = Device(**{**device.__dict__, "finger_x": [x + dx for x in device.finger_x],
+                             "finger_y": [y + dy for y in device.finger_y]})
             self.devices.append(copy)
         if pins:
             for pin in other.pins:

@@ -1,4 +1,4 @@
-"""Transistor primitives: one multi-finger device and the interdigitated pair."""
+"""Transistor primitives: one multi-finger device, the series stack and the interdigitated pair."""
 
 import klayout.db as db
 
@@ -25,20 +25,41 @@ def _count(value, what):
     return value
 
 
+def unit_row(units, drains, gates, source, body):
+    """Fingers, regions and devices of a row of two-finger units that share their drain, one
+    unit a letter of `units`, with a dummy on the body net at each end."""
+    fingers = [Finger("DUMMY_L", body)]
+    regions = [body, source]
+    for name in units:
+        fingers += [Finger(name, gates[name])] * 2
+        regions += [drains[name], source]
+    fingers.append(Finger("DUMMY_R", body))
+    regions.append(body)
+    devices = {name: dict(drain=drains[name], gate=gates[name], source=source, body=body)
+               for name in dict.fromkeys(units)}
+    for name in ("DUMMY_L", "DUMMY_R"):
+        devices[name] = dict(drain=source, gate=body, source=body, body=body, dummy=True)
+    return fingers, regions, devices
+
+
 def _ring_kind(type):
     return "ptap" if type == "nfet" else "nwell"
 
 
-def _enclose(cell, row, type, body):
-    """Put the row inside its own guard ring on the body net and join the body tracks to it."""
+def _enclose(cell, rows, type, body):
+    """Put the rows inside their own guard ring on the body net and join the body tracks to it."""
     inner = clearance(cell, _ring_kind(type))
+    for layer, space in ((tech.MET2, tech.M2_SPACE), (tech.MET3, tech.M3_SPACE)):
+        found = cell.bbox(layer)
+        if not found.empty():
+            inner += found.enlarged(space, space)
     sides = draw_ring(cell, inner, tech.TAP_WIDTH, _ring_kind(type), body)
-    for net, track in row.track_boxes.items():
-        if net == body:
-            link_track(cell, track, sides)
-    for net, strip in row.gate_boxes.items():
-        if net == body:
-            link_gate(cell, strip, sides)
+    for row in rows:
+        if body in row.track_boxes:
+            link_track(cell, row.track_boxes[body], sides)
+        if body in row.gate_boxes:
+            link_gate(cell, row.gate_boxes[body], sides)
+    return sides
 
 
 def _pins(cell, row, skip=()):
@@ -66,9 +87,46 @@ def mos(type, w, l, fingers=1, name=None, ring=True):
               sd_tracks=["S", "D"]).draw(cell)
     _pins(cell, row)
     if ring:
-        _enclose(cell, row, type, "B")
+        _enclose(cell, [row], type, "B")
     else:
         cell.ports.remove("B")
+    _mark_hv(cell)
+    return cell
+
+
+def cascode_stack(type, w, lengths, fingers=1, name=None):
+    """Transistors in series on one diffusion, M1 at the source end, one gate length each.
+
+    Each of the `fingers` stacks runs from S to D through the inner nodes N1, N2 and so on,
+    and neighbouring stacks share their end regions, so every second stack is reversed.
+    The inner nodes are contacted and joined across the stacks. The stack sits in its own
+    guard ring on B. Ports are D, G1 to Gn, N1 to Nn-1, S and B.
+    """
+    if not isinstance(lengths, (list, tuple)) or len(lengths) < 2:
+        raise ValueError(f"a stack needs a list of two or more gate lengths, not {lengths!r}")
+    sizes = [_size(type, w, l) for l in lengths]
+    w_units = sizes[0][0]
+    fingers = _count(fingers, "fingers")
+    levels = len(lengths)
+    name = name or (f"stack_{type[0]}_w{w}_l" + "_".join(str(l) for l in lengths)
+                    + f"_f{fingers}").replace(".", "p")
+    nodes = ["S"] + [f"N{k}" for k in range(1, levels)] + ["D"]
+    gates = [f"G{k}" for k in range(1, levels + 1)]
+    cell = Cell(name, ports=["D"] + gates + nodes[1:-1] + ["S", "B"])
+
+    fingers_list, regions, gate_lengths = [], ["S"], []
+    for stack in range(fingers):
+        order = range(levels) if stack % 2 == 0 else range(levels - 1, -1, -1)
+        for level in order:
+            fingers_list.append(Finger(f"M{level + 1}", gates[level]))
+            gate_lengths.append(sizes[level][1])
+            regions.append(nodes[level + 1] if stack % 2 == 0 else nodes[level])
+    devices = {f"M{level + 1}": dict(drain=nodes[level + 1], gate=gates[level],
+                                     source=nodes[level], body="B") for level in range(levels)}
+    row = Row(type, w_units, gate_lengths, fingers_list, regions, devices,
+              sd_tracks=nodes).draw(cell)
+    _pins(cell, row)
+    _enclose(cell, [row], type, "B")
     _mark_hv(cell)
     return cell
 
@@ -102,26 +160,15 @@ def pair_interdigitated(type, w, l, fingers, pattern="ABBABAAB", source="S", bod
 
     ports = ["DA", "DB", "GA", "GB", source] + ([body] if body != source else [])
     cell = Cell(name, ports=ports)
-    fingers_list = [Finger("DUMMY_L", body)]
-    regions = [body, source]
-    for letter in units:
-        fingers_list += [Finger(letter, "G" + letter)] * 2
-        regions += ["D" + letter, source]
-    fingers_list.append(Finger("DUMMY_R", body))
-    regions.append(body)
-    devices = {
-        "A": dict(drain="DA", gate="GA", source=source, body=body),
-        "B": dict(drain="DB", gate="GB", source=source, body=body),
-        "DUMMY_L": dict(drain=source, gate=body, source=body, body=body, dummy=True),
-        "DUMMY_R": dict(drain=source, gate=body, source=body, body=body, dummy=True),
-    }
+    fingers_list, regions, devices = unit_row(
+        units, {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, source, body)
     sd_tracks = list(dict.fromkeys([body, source, "DA", "DB"]))
     gate_tracks = ["GA", "GB", body]
     row = Row(type, w_units, l_units, fingers_list, regions, devices,
               sd_tracks=sd_tracks, gate_tracks=gate_tracks).draw(cell)
     _pins(cell, row, skip=(body,) if ring else ())
     if ring:
-        _enclose(cell, row, type, body)
+        _enclose(cell, [row], type, body)
     elif body != source:
         raise ValueError("a pair whose body differs from its source needs its ring")
     _mark_hv(cell)

@@ -13,7 +13,7 @@ V = tech.VIA_SIZE
 SD_WIDTH = max(2 * tech.LICON_GATE_SPACE + C, tech.POLY_SPACE, tech.MV_DIFF_WIDTH)
 STRIP = M + 2 * tech.M1_ENC_MCON_END          # met1 strip width, 0.29 um
 TRACK = V + 2 * tech.M2_ENC_VIA               # met2 track height, 0.26 um
-TRACK_PITCH = TRACK + tech.M2_SPACE
+TRACK_VIA2 = tech.VIA2_SIZE + 2 * tech.M2_ENC_VIA2  # a track that via2 can land on, 0.28 um
 TRACK_GAP = tech.um(0.2)                      # diffusion edge to the first track's centre
 GATE_STRIP = M + 2 * tech.M1_ENC_MCON_END     # met1 gate track height, 0.29 um
 GATE_PITCH = GATE_STRIP + tech.M1_SPACE
@@ -42,12 +42,17 @@ class Row:
     # poly to li1 and met1 tracks below it, one track a net. A strip or gate passes under
     # the tracks nearer the row, so any assignment of nets to fingers can be wired.
 
-    def __init__(self, type, w, l, fingers, regions, devices, sd_tracks=None, gate_tracks=None):
+    def __init__(self, type, w, l, fingers, regions, devices, sd_tracks=None, gate_tracks=None,
+                 track=TRACK):
         """fingers: Finger per gate, left to right; regions: the net of each diffusion region
-        (one more than fingers); devices: name -> dict(drain, gate, source, body, dummy)."""
+        (one more than fingers); devices: name -> dict(drain, gate, source, body, dummy);
+        l: one gate length for every finger, or a list with one a finger."""
         if len(regions) != len(fingers) + 1:
             raise ValueError("a row needs one more diffusion region than gates")
-        self.type, self.w, self.l = type, w, l
+        lengths = list(l) if isinstance(l, (list, tuple)) else [l] * len(fingers)
+        if len(lengths) != len(fingers):
+            raise ValueError("a row needs one gate length a finger")
+        self.type, self.w, self.lengths = type, w, lengths
         self.fingers, self.regions, self.devices = fingers, regions, devices
         for index, finger in enumerate(fingers):
             nets = devices[finger.device]
@@ -56,24 +61,28 @@ class Row:
                                  f"{regions[index]} and {regions[index + 1]}")
             if finger.gate != nets["gate"]:
                 raise ValueError(f"finger {index} of {finger.device} has gate {finger.gate}")
+        for name in devices:
+            if len({length for finger, length in zip(fingers, lengths) if finger.device == name}) > 1:
+                raise ValueError(f"the fingers of {name} differ in length")
         self.sd_tracks = sd_tracks or list(dict.fromkeys(regions))
         self.gate_tracks = gate_tracks or list(dict.fromkeys(f.gate for f in fingers))
-        self.pitch = l + SD_WIDTH
+        self.track = track
         self.track_boxes = {}
         self.gate_boxes = {}
 
     def region_x(self, index):
-        return index * self.pitch
+        return sum(self.lengths[:index]) + index * SD_WIDTH
 
     def gate_x(self, index):
-        return index * self.pitch + SD_WIDTH
+        return self.region_x(index) + SD_WIDTH
 
     @property
     def length(self):
-        return len(self.fingers) * self.pitch + SD_WIDTH
+        return self.region_x(len(self.fingers)) + SD_WIDTH
 
     def draw(self, cell):
-        w, l = self.w, self.l
+        w = self.w
+        track, pitch = self.track, self.track + tech.M2_SPACE
         box = cell.box
         box(tech.DIFF, 0, 0, self.length, w)
         implant = tech.NSDM if self.type == "nfet" else tech.PSDM
@@ -94,7 +103,7 @@ class Row:
             li_bottom, li_top = li_bottom - grow, li_top + grow
         mcons = [li_bottom + y for y in spread(li_top - li_bottom, M, tech.MCON_SPACE, 0)]
         strip_bottom = mcons[0] - tech.M1_ENC_MCON
-        track_y = {net: w + TRACK_GAP + k * TRACK_PITCH for k, net in enumerate(self.sd_tracks)}
+        track_y = {net: w + TRACK_GAP + k * pitch for k, net in enumerate(self.sd_tracks)}
         strips = {}
         for index, net in enumerate(self.regions):
             centre = self.region_x(index) + SD_WIDTH // 2
@@ -114,9 +123,9 @@ class Row:
         left = min(min(xs) for xs in strips.values()) - reach
         right = max(max(xs) for xs in strips.values()) + reach
         for net, y in track_y.items():
-            track = (left, y - TRACK // 2, right, y + TRACK - TRACK // 2)
-            box(tech.MET2, *track)
-            self.track_boxes[net] = track
+            extent = (left, y - track // 2, right, y + track - track // 2)
+            box(tech.MET2, *extent)
+            self.track_boxes[net] = extent
 
         # gates and their tracks below the row
         spacing = max(tech.PCON_DIFF_SPACE, tech.LI_SPACE - li_bottom,
@@ -124,19 +133,19 @@ class Row:
         gate_top = {net: -spacing - k * GATE_PITCH for k, net in enumerate(self.gate_tracks)}
         gate_xs = {}
         for index, finger in enumerate(self.fingers):
-            x = self.gate_x(index)
+            x, l = self.gate_x(index), self.lengths[index]
             top = gate_top[finger.gate]
             box(tech.POLY, x, top - C - tech.POLY_ENC_LICON_END, x + l, w + tech.POLY_EXT_DIFF)
             for offset in spread(l, C, tech.LICON_SPACE, tech.POLY_ENC_LICON):
                 box(tech.LICON, x + offset, top - C, x + offset + C, top)
             for offset in spread(l, M, tech.MCON_SPACE, tech.POLY_ENC_LICON):
                 box(tech.MCON, x + offset, top - M, x + offset + M, top)
-            gate_xs.setdefault(finger.gate, []).append(x)
+            gate_xs.setdefault(finger.gate, []).append((x, l))
         npc_left = npc_bottom = npc_right = None
-        for net, xs in gate_xs.items():
+        for net, gates in gate_xs.items():
             top = gate_top[net]
-            first = min(xs) + min(spread(l, C, tech.LICON_SPACE, tech.POLY_ENC_LICON))
-            last = max(xs) + max(spread(l, C, tech.LICON_SPACE, tech.POLY_ENC_LICON)) + C
+            first = min(x + spread(l, C, tech.LICON_SPACE, tech.POLY_ENC_LICON)[0] for x, l in gates)
+            last = max(x + spread(l, C, tech.LICON_SPACE, tech.POLY_ENC_LICON)[-1] for x, l in gates) + C
             start, end = first - tech.LI_ENC_LICON_END, last + tech.LI_ENC_LICON_END
             if end - start < AREA_LENGTH:
                 grow = (AREA_LENGTH - (end - start) + 1) // 2
@@ -154,9 +163,14 @@ class Row:
 
         # devices
         for name, nets in self.devices.items():
-            xs = [self.gate_x(i) + l // 2 for i, f in enumerate(self.fingers) if f.device == name]
+            used = [i for i, finger in enumerate(self.fingers) if finger.device == name]
+            if not used:
+                continue
+            l = self.lengths[used[0]]
+            xs = [self.gate_x(i) + l // 2 for i in used]
             cell.devices.append(Device(
                 name=name, type=self.type, w=w, l=l, fingers=len(xs), finger_x=xs,
+                finger_y=[w // 2] * len(xs),
                 drain=nets["drain"], gate=nets["gate"], source=nets["source"],
                 body=nets["body"], dummy=nets.get("dummy", False)))
         return self

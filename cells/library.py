@@ -2,7 +2,8 @@
 
 import sys
 
-from aucor import mos, nwell_ring, pair_interdigitated, ptap_ring
+from aucor import (cascode_stack, mirror_array, mos, nwell_ring, pair_common_centroid,
+                   pair_interdigitated, ptap_ring, quad_common_centroid)
 from aucor.rings import clearance
 from aucor.tech import DBU, um
 
@@ -30,6 +31,19 @@ CELLS = {
     # the public rings drawn around a bare device, 1 um clear of its contents
     "ring_ptap_nfet_w2_l0p5": lambda: ringed(ptap_ring, "nfet", "ring_ptap_nfet_w2_l0p5"),
     "ring_nwell_pfet_w2_l0p5": lambda: ringed(nwell_ring, "pfet", "ring_nwell_pfet_w2_l0p5"),
+    # the same pairs cross-coupled on two rows
+    "pair_cc_n_w1_l1_f8": lambda: pair_common_centroid("nfet", 1, 1, 8, source="VSS"),
+    "pair_cc_p_w1_l1_f8": lambda: pair_common_centroid("pfet", 1, 1, 8, source="S"),
+    # the CFDDA's input quad, small
+    "quad_p_w1_l1_f8": lambda: quad_common_centroid(1, 1, 8),
+    # mirrors: 1:1 with the diode next to both end dummies (MN5 and MN6), 1:4, 1:2:4 on two rows
+    "mirror_n_w2_l1_1to1_u2": lambda: mirror_array("nfet", 2, 1, [1, 1], units=2),
+    "mirror_p_w2_l1_1to4": lambda: mirror_array("pfet", 2, 1, [1, 4]),
+    "mirror_n_w2_l1_1to2to4_u2_2row": lambda: mirror_array("nfet", 2, 1, [1, 2, 4], units=2, rows=2),
+    "mirror_p_w2_l1_1to1_u2_2row": lambda: mirror_array("pfet", 2, 1, [1, 1], units=2, rows=2),
+    # a cascode and a three-high stack
+    "stack_n_w2_l1_0p5_f2": lambda: cascode_stack("nfet", 2, [1, 0.5], 2),
+    "stack_p_w2_l0p5_1_2_f1": lambda: cascode_stack("pfet", 2, [0.5, 1, 2], 1),
 }
 
 

@@ -65,9 +65,9 @@ def test_hand_schematic_matches_generated(cell):
 def test_finger_positions_are_gates_over_diffusion(cell):
     gates = cell.region(tech.POLY) & cell.region(tech.DIFF)
     for device in cell.devices:
-        assert len(device.finger_x) == device.fingers
-        for x in device.finger_x:
-            probe = db.Region(db.Box(x - 1, 0, x + 1, device.w))
+        assert len(device.finger_x) == len(device.finger_y) == device.fingers
+        for x, y in zip(device.finger_x, device.finger_y):
+            probe = db.Region(db.Box(x - 1, y - device.w // 2, x + 1, y + device.w - device.w // 2))
             channel = gates & probe
             assert not channel.is_empty(), f"{device.name} finger at {x} has no gate"
             assert channel.bbox().height() == device.w
