@@ -22,6 +22,19 @@ gds: $(VENV)/ready
 decks: $(VENV)/ready
 	$(PY) benches/aucor/make_decks.py
 
+# every cell of the library against its hand-written intent; a cell without one fails too
+check-layout: gds
+	@cells=$$($(PY) -c 'from cells.library import CELLS; print(*CELLS)') && [ -n "$$cells" ] \
+	    || { echo "check-layout: no cells from cells/library.py"; exit 1; }; \
+	failed=0; \
+	for cell in $$cells; do \
+	    echo "$$cell:"; \
+	    $(PY) -m aucor check build/gds/$$cell.gds --intent cells/$$cell.intent.toml --cell $$cell \
+	        || failed=$$((failed + 1)); \
+	done; \
+	echo "check-layout: $$failed of $$(echo $$cells | wc -w) cells failed"; \
+	[ $$failed -eq 0 ]
+
 # each step prints its wall time, for the CI log; a failing step stops make
 timed = @start=$$(date +%s) && $(1) && echo "wall time $$(( $$(date +%s) - start )) s: $(1)"
 
@@ -35,4 +48,4 @@ test: all
 clean:
 	rm -rf build
 
-.PHONY: all gds decks test clean
+.PHONY: all gds decks check-layout test clean
