@@ -1,0 +1,3 @@
+[device.A]
+gate = "GA
+diffusion = ["DA", "VSS"]

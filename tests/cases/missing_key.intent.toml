@@ -1,0 +1,10 @@
+[device.A]
+gate = "GA"
+diffusion = ["DA", "VSS"]
+
+[device.B]
+gate = "GB"
+diffusion = ["DB", "VSS"]
+
+[[row]]
+devices = ["A", "B"]

@@ -1,0 +1,6 @@
+[device.A]
+gate = "GA"
+diffusion = ["DA", "VSS"]
+
+[[centroid]]
+devices = ["A", "B"]

@@ -1,0 +1,8 @@
+[device.A]
+gate = "GA"
+diffusion = ["DA", "VSS"]
+
+[[ring]]
+net = "VSS"
+devices = ["A"]
+closed = true

@@ -1,0 +1,7 @@
+[device.A]
+gate = "GA"
+diffusion = ["DA", "VSS"]
+
+[[ring]]
+net = "VDD"
+devices = ["A"]
