@@ -63,6 +63,86 @@ the latch-up rule LU.2 in Magic's full deck.
 A ring with nothing inside is not a test cell, because the sign-off LVS refuses a schematic
 with no device.
 
+Layout check
+------------
+
+R-C extraction and LVS cannot see whether a row ends in dummies, whether a guard ring is
+closed or whether matched devices share a centroid. ``python -m aucor check GDS --intent FILE
+[--cell NAME]`` checks exactly those three things against a matching intent, a TOML file that
+is written by hand for each cell and never by the code that draws it. ``make check-layout``
+runs it on every cell of cells/library.py with cells/NAME.intent.toml, so a cell without an
+intent fails.
+
+.. code-block:: toml
+
+   [device.A]
+   gate = "GA"
+   diffusion = ["DA", "S"]      # the two source and drain nets, in any order
+   [device.B]
+   gate = "GB"
+   diffusion = ["DB", "S"]
+
+   [[row]]                      # every diffusion row that holds fingers of these devices
+   devices = ["A", "B"]
+   dummy = "S"                  # the well or ring net that the end dummies sit on
+
+   [[ring]]
+   net = "S"
+   devices = ["A", "B"]
+
+   [[centroid]]
+   devices = ["A", "B"]
+
+The cell is extracted flat with KLayout's LayoutToNetlist. A pfet is a gate over p+ diffusion
+inside an n-well, with the well as its bulk, and an nfet is a gate over n+ diffusion outside
+the n-wells, with the substrate as its bulk (everything outside the wells, which the p+ taps
+reach). Every gate polygon is one transistor, and nets take their names from the labels on
+li1, met1, met2 and met3. A transistor belongs to device X when its gate is on X's gate net and
+its two diffusions are on X's diffusion nets, taken as a set, because KLayout names source and
+drain by geometry alone (in our rows it calls the left diffusion the source). A
+diode-connected device simply lists its gate net among its diffusions. The three tables are
+optional, but an intent needs at least one of them, and every table's keys are required.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Passes when
+     - Failure reads
+   * - ``[[row]]``
+     - In every diffusion island that holds a finger of a listed device, the gates are ordered
+       by x, and the outermost gate at each end has its gate and its outer diffusion (probed
+       just outside the gate, never taken from KLayout's source and drain) on the dummy net.
+       The dummy net must also be the bulk net of every transistor in the island, because a
+       rail-tied dummy inside a source-tied well forward-biases the well.
+     - ``dummy: row A B, left end: gate at (x, y) on GA with outer diffusion on S is not a
+       dummy on S`` and ``dummy: row A B at (x, y): dummy net VDD is not the well net S of its
+       pfets``
+   * - ``[[ring]]``
+     - Every transistor of every listed device lies inside a hole of the merged tap on the
+       ring's net, and inside a hole of the merged met1 on that net. Any hole will do, so a
+       strip across the ring or a second ring on the same net is fine.
+     - ``ring: no closed ring on tap of net S around A at (x, y) (8 of 8 transistors)``, one
+       line a layer and device
+   * - ``[[centroid]]``
+     - The W-weighted mean of the channel centres of every listed device agrees with every
+       other's within 5 nm in x and in y, computed in exact fractions of the database unit.
+     - ``centroid: A (x, y) and B (x, y) differ by dx = 10.0 nm, dy = 0.0 nm`` for the worst
+       pair of the group, with dx and dy taken as the second device's centroid minus the first's
+
+Coordinates are in um. After the failures the check prints ``errors = N`` and exits 1 if N is
+not zero and 0 if it is. Anything it cannot judge exits 2 with one line that says why: a
+missing, empty or unreadable GDS, a cell that is not in the GDS or a choice of top cells
+without ``--cell``, an intent with a TOML error, an unknown or missing key, a wrong type or a
+badly named device or net, a net of the intent with no label in the layout, a device with no
+transistor, and a gate that KLayout cannot make into a transistor.
+
+tests/cases holds the layouts that the unit tests draw for the check, with their intents: the
+p-channel pair with rail-tied dummies in a source-tied well, a mirror row that ends in its
+diode finger, rings with a one-grid gap in the tap or in met1, pairs whose centroids differ by
+10 nm, 6.25 nm and exactly 5 nm, and a correct dummy whose outer diffusion KLayout calls the
+drain.
+
 Benches
 -------
 

@@ -12,7 +12,11 @@ amplifier (CFDDA).
 ```
 make          # builds the library's test cells under build/gds and writes the bench decks
 make test     # unit tests, then the sign-off of the library and of the CFDDA
+make check-layout   # aucor check on every test cell against cells/NAME.intent.toml
 ```
+
+`python -m aucor check GDS --intent FILE` checks a cell's end dummies, guard rings and common
+centroids against a matching intent written by hand, which doc/library.rst describes.
 
 `make` sets up its own Python environment in build/venv from pyproject.toml (klayout and
 pytest from PyPI). `.ci/run` does the same from a clean clone and then runs `make test`.
