@@ -46,6 +46,7 @@ ACCEPTED = [
     ("mirror", "mirror"),
     ("centroid_x_5nm", "pair_n"),
     ("swapped_dummy", "swapped_dummy"),
+    ("swapped_dummy_mirrored", "swapped_dummy"),
 ]
 
 
@@ -81,15 +82,17 @@ def test_refused(case, intent_name, expected, draw, capsys):
         assert phrase in line, line
 
 
-def test_swapped_dummy_has_its_outer_diffusion_on_klayouts_drain(draw):
+@pytest.mark.parametrize("case", ["swapped_dummy", "swapped_dummy_mirrored"])
+def test_swapped_dummy_has_its_outer_diffusion_on_klayouts_drain(case, draw):
     layout = db.Layout()
-    layout.read(str(draw("swapped_dummy")))
+    layout.read(str(draw(case)))
     extraction = check.Extraction(layout, layout.top_cell())
     right = max(extraction.transistors, key=lambda t: t.centre2())
     assert right.gate == {"VDD"}
     assert (right.source, right.drain) == ({"S"}, {"VDD"})
-    drawn = next(d for d in layouts.swapped_dummy().devices if d.name == "DUMMY_R")
-    assert (drawn.source, drawn.drain) == ("VDD", "S")
+    # both dummies are drawn with their source on VDD, the outer side
+    dummies = [d for d in layouts.swapped_dummy().devices if d.dummy]
+    assert [(d.source, d.drain) for d in dummies] == [("VDD", "S")] * 2
 
 
 def test_worst_centroid_pair_is_reported_in_either_order(draw, capsys):

@@ -131,6 +131,13 @@ def swapped_dummy():
     return pair_interdigitated("pfet", 1, 1, 8, source="S", body="VDD", name="swapped_dummy")
 
 
+# the same pair mirrored about x = 0; KLayout still calls the left diffusion of each gate its source
+def swapped_dummy_mirrored():
+    cell = pair_interdigitated("pfet", 1, 1, 8, source="S", body="VDD", name="swapped_dummy_mirrored")
+    cell.top.transform(db.Trans(db.Trans.M90))
+    return cell
+
+
 CASES = {
     "rail_dummies": rail_dummies,
     "mirror": mirror,
@@ -143,6 +150,7 @@ CASES = {
     "centroid_y_10nm": lambda: shifted_pair("centroid_y_10nm", raise_a=tech.um(0.02)),
     "three_devices": three_devices,
     "swapped_dummy": swapped_dummy,
+    "swapped_dummy_mirrored": swapped_dummy_mirrored,
 }
 
 
