@@ -58,7 +58,7 @@ def cut(cell, layer, box):
     shapes.insert(region)
 
 
-# the p-channel input pair of R3: dummies on VDD inside a well tied to the source S
+# p-channel pair in an n-well tied to its source S, with its end dummies on VDD
 def rail_dummies():
     fingers, regions = units("ABBA", {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, "S")
     devices = {
