@@ -11,6 +11,10 @@ from .row import SD_WIDTH, Row, TRACK_VIA2
 
 ROW_GAP = tech.um(0.3)       # between the outermost shapes of two stacked rows
 CHANNEL_MARGIN = tech.um(0.5)  # a quad's jogs to the rings above and below them
+# The source track carries the whole row's current to the ring at both ends, and its drop
+# reaches the middle units more than the end ones. 1 um of met2 keeps that drop in the
+# test mirrors under about 30 uV at 1 uA per um.
+SOURCE_TRACK = tech.um(1.0)
 
 
 def _stack(cell, rows):
@@ -101,7 +105,8 @@ def _rows_in_ring(cell, type, w, l, rows_units, drains, gates, source, body):
     for units in rows_units:
         fingers, regions, devices = unit_row(units, drains, gates, source, body)
         rows.append(Row(type, w, l, fingers, regions, devices, sd_tracks=sd_tracks,
-                        gate_tracks=gate_tracks, track=TRACK_VIA2))
+                        gate_tracks=gate_tracks, track=TRACK_VIA2,
+                        heights={source: SOURCE_TRACK}))
     _stack(cell, rows)
     _join(cell, rows, skip={body})
     _pin_rows(cell, rows, skip={body})
@@ -219,7 +224,8 @@ def _well(name, w, l, units, nets, source):
     fingers, regions, devices = unit_row(units, drains, gates, source, source)
     row = Row("pfet", w, l, fingers, regions, devices,
               sd_tracks=[source] + list(drains.values()),
-              gate_tracks=list(gates.values()) + [source], track=TRACK_VIA2).draw(cell)
+              gate_tracks=list(gates.values()) + [source], track=TRACK_VIA2,
+              heights={source: SOURCE_TRACK}).draw(cell)
     for device in cell.devices:
         if device.dummy:
             device.name = f"{device.name}_{source}"

@@ -85,12 +85,12 @@ def draw_ring(cell, inner, width, kind, net):
 def link_track(cell, track, sides):
     """Join a met2 track to the ring's left and right met1 sides through via1."""
     left, bottom, right, top = track
-    y = (bottom + top) // 2
     reach = V // 2 + tech.M2_ENC_VIA_END
     ends = []
     for side in sides[2:]:
         x = (side.left + side.right) // 2
-        cell.box(tech.VIA1, x - V // 2, y - V // 2, x + V - V // 2, y + V - V // 2)
+        for y in spread(top - bottom, V, tech.VIA_SPACE, tech.M2_ENC_VIA):
+            cell.box(tech.VIA1, x - V // 2, bottom + y, x + V - V // 2, bottom + y + V)
         ends += [x - reach, x + reach]
     cell.box(tech.MET2, min(ends + [left]), bottom, max(ends + [right]), top)
 

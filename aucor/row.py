@@ -43,10 +43,11 @@ class Row:
     # the tracks nearer the row, so any assignment of nets to fingers can be wired.
 
     def __init__(self, type, w, l, fingers, regions, devices, sd_tracks=None, gate_tracks=None,
-                 track=TRACK):
+                 track=TRACK, heights=None):
         """fingers: Finger per gate, left to right; regions: the net of each diffusion region
         (one more than fingers); devices: name -> dict(drain, gate, source, body, dummy);
-        l: one gate length for every finger, or a list with one a finger."""
+        l: one gate length for every finger, or a list with one a finger; heights: net ->
+        height of its met2 track, where it differs from `track`."""
         if len(regions) != len(fingers) + 1:
             raise ValueError("a row needs one more diffusion region than gates")
         lengths = list(l) if isinstance(l, (list, tuple)) else [l] * len(fingers)
@@ -67,6 +68,7 @@ class Row:
         self.sd_tracks = sd_tracks or list(dict.fromkeys(regions))
         self.gate_tracks = gate_tracks or list(dict.fromkeys(f.gate for f in fingers))
         self.track = track
+        self.heights = heights or {}
         self.track_boxes = {}
         self.gate_boxes = {}
 
@@ -82,7 +84,7 @@ class Row:
 
     def draw(self, cell):
         w = self.w
-        track, pitch = self.track, self.track + tech.M2_SPACE
+        track = self.track
         box = cell.box
         box(tech.DIFF, 0, 0, self.length, w)
         implant = tech.NSDM if self.type == "nfet" else tech.PSDM
@@ -103,7 +105,12 @@ class Row:
             li_bottom, li_top = li_bottom - grow, li_top + grow
         mcons = [li_bottom + y for y in spread(li_top - li_bottom, M, tech.MCON_SPACE, 0)]
         strip_bottom = mcons[0] - tech.M1_ENC_MCON
-        track_y = {net: w + TRACK_GAP + k * pitch for k, net in enumerate(self.sd_tracks)}
+        track_y, heights = {}, {}
+        bottom = w + TRACK_GAP - track // 2
+        for net in self.sd_tracks:
+            heights[net] = self.heights.get(net, track)
+            track_y[net] = bottom + heights[net] // 2
+            bottom += heights[net] + tech.M2_SPACE
         strips = {}
         for index, net in enumerate(self.regions):
             centre = self.region_x(index) + SD_WIDTH // 2
@@ -112,10 +119,13 @@ class Row:
             box(tech.LI1, centre - C // 2, li_bottom, centre + C - C // 2, li_top)
             for y in mcons:
                 box(tech.MCON, centre - M // 2, y, centre + M - M // 2, y + M)
-            via_y = track_y[net]
-            top = via_y + V // 2 + tech.M1_ENC_VIA_END
+            # as many vias as the net's track is tall
+            track_bottom = track_y[net] - heights[net] // 2
+            vias = [track_bottom + y for y in spread(heights[net], V, tech.VIA_SPACE, tech.M2_ENC_VIA)]
+            top = vias[-1] + V + tech.M1_ENC_VIA_END
             box(tech.MET1, centre - STRIP // 2, strip_bottom, centre + STRIP - STRIP // 2, top)
-            box(tech.VIA1, centre - V // 2, via_y - V // 2, centre + V - V // 2, via_y + V - V // 2)
+            for y in vias:
+                box(tech.VIA1, centre - V // 2, y, centre + V - V // 2, y + V)
             strips.setdefault(net, []).append(centre)
 
         # met2 tracks across the row
@@ -123,7 +133,7 @@ class Row:
         left = min(min(xs) for xs in strips.values()) - reach
         right = max(max(xs) for xs in strips.values()) + reach
         for net, y in track_y.items():
-            extent = (left, y - track // 2, right, y + track - track // 2)
+            extent = (left, y - heights[net] // 2, right, y + heights[net] - heights[net] // 2)
             box(tech.MET2, *extent)
             self.track_boxes[net] = extent
 
