@@ -40,6 +40,7 @@ timed = @start=$$(date +%s) && $(1) && echo "wall time $$(( $$(date +%s) - start
 
 test: all
 	$(call timed,$(PY) -m pytest -q)
+	$(call timed,$(MAKE) --no-print-directory check-layout)
 	$(call timed,signoff run signoff/aucor.toml)
 	$(call timed,signoff run signoff/cfdda.toml)
 	@echo "signoff/pending:"

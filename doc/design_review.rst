@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed once, before design work began, by three reviewers who each looked for one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Only step 1 of the plan's order of work (Foundation) is built so far, so for most rows that column also names the later step that builds the test.
+The architecture plan was reviewed once, before design work began, by three reviewers who each looked for one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 and 2 of the plan's order of work (Foundation, and Matching primitives and ``aucor check``) are built so far, so for most rows that column also names the later step that builds the test.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The architecture plan was reviewed once, before design work began, by three revi
      - high
      - An end dummy tied to a rail inside a source-tied input-pair well forward-biases the well. At ff, 85 C and 3.6 V one such dummy made a 2 uA pair draw 20.4 uA, and 20.3 uA with PD asserted, so both current rows fail. The first form of ``aucor check`` would have passed it.
      - Dummies sit on the body net of their row (the well or ring net), which the intent file declares for each row, and each row ends on a source finger on that net. ``aucor check`` fails a dummy on any net other than that of its well.
-     - In step 1, ``pair_interdigitated`` puts its end dummies on the body net of the row and ends each row on a source finger on that net, and the p-channel pair test cell ``pair_p_w1_l1_f8`` sits in a separate n-well tied to its common source. In step 2, tests/test_check.py draws the tests/cases layout ``rail_dummies``, a p-channel pair with its dummies on VDD in a well tied to its source S, and ``aucor check`` fails it as a dummy net that is not the well net. The follower and powerdown benches on a schematic that includes the dummies LVS keeps are not built yet. They come in step 3 (CFDDA sizing and schematic, every bench on the schematic) and step 4 (Control logic with co-simulation, power-down and trim benches).
+     - In step 1, ``pair_interdigitated`` puts its end dummies on the body net of the row and ends each row on a source finger on that net, and the p-channel pair test cell ``pair_p_w1_l1_f8`` sits in a separate n-well tied to its common source. In step 2, tests/test_check.py draws the tests/cases layout ``rail_dummies``, a p-channel pair with its dummies on VDD in a well tied to its source S, and ``aucor check`` fails it as a dummy net that is not the well net (and as two ends that are not dummies, when the intent names S). The ``pair_dummy_deleted`` fault in signoff/aucor.toml deletes an end dummy from ``pair_interdigitated`` and ``make check-layout`` catches it. The follower and powerdown benches on a schematic that includes the dummies LVS keeps are not built yet. They come in step 3 (CFDDA sizing and schematic, every bench on the schematic) and step 4 (Control logic with co-simulation, power-down and trim benches).
    * - R4
      - high
      - The current budget counted one class-AB replica branch at 1 uA, but the floating control needs two stacks carrying I_SB each (4 uA). It also assumed a PTAT spread of -40 % to +60 %, while the reference in the kit follows 1/R (a factor of 0.68 to 1.40) and 220 kOhm gives 0.39 uA rather than 0.5 uA. With those numbers the fourfold I_SB fault broke the 30 uA row at no corner.
@@ -46,7 +46,7 @@ The architecture plan was reviewed once, before design work began, by three revi
      - medium
      - KLayout picks source and drain from the geometry, so a rule of "gate tied to its source" would also accept a diode-connected end finger (MN5 in the mirror row) as a dummy. Deleting the dummy beside MN5 would then pass.
      - A dummy is a device whose gate and outer diffusion are both on the dummy net declared for its row. A second dummy fault patches the mirror generator.
-     - In step 2, tests/test_check.py draws the tests/cases layout ``swapped_dummy``, whose right end dummy has its outer diffusion on what KLayout calls the drain, and ``aucor check`` passes it. It also draws ``mirror_no_left_dummy``, a mirror row that ends in its diode-connected finger, which fails. The mirror-row ``[[fault]]`` is not built yet and comes with the mirror generator in step 2 (Matching primitives and ``aucor check``, with the dummy and ring faults).
+     - In step 2, tests/test_check.py draws the tests/cases layout ``swapped_dummy``, whose right end dummy has its outer diffusion on what KLayout calls the drain, and ``aucor check`` passes it. It also draws ``mirror_no_left_dummy``, a mirror row that ends in its diode-connected finger, which fails. The ``mirror_dummy_deleted`` fault in signoff/aucor.toml deletes the dummy beside the diode from ``mirror_array``, and ``make check-layout`` fails on mirror_n_w2_l1_1to1_u2, the MN5 and MN6 case, with its gate on G and outer diffusion on VSS. On the block both faults wait for the CFDDA layout (step 5).
    * - R8
      - medium
      - The plan named the wrong edge as the slow one. X sinks freely through MN7 but sources only I(MP12), so the rising edge is limited to I(MP12)/(k·Cz), 37.5 mV/us at tt and about 20 mV/us at the slow corner. The hand check in the datasheet would have carried the swapped edge.

@@ -2,9 +2,9 @@ The Aucor library
 =================
 
 Every primitive is a function that returns an ``aucor.Cell``. The cell holds a klayout.db
-layout with one top cell, the ports in order, the pins (a label and a pin shape on met1 or
-met2 in the top cell) and the device list, with type, W and L of one finger, the number of
-fingers and the x position of each gate. ``Cell.subcircuit()`` writes one kit instance a
+layout with one top cell, the ports in order, the pins (a label and a pin shape on met1,
+met2 or met3 in the top cell) and the device list, with type, W and L of one finger, the
+number of fingers and the centre of each finger's channel. ``Cell.subcircuit()`` writes one kit instance a
 finger, and ``Cell.write(folder)`` writes ``NAME.gds`` and ``NAME.spice``. Coordinates are
 integers in database units of 5 nm, and ``tech.um()`` refuses any size off that grid.
 
@@ -15,7 +15,9 @@ A transistor row is drawn by ``aucor.row.Row``. Source and drain regions are 0.2
 between gates and are contacted to li1 and met1 over their whole width. Each met1 strip rises
 to a met2 track above the row, one track a net, and each gate falls in poly to an li1 and met1
 track below the row, again one track a net. With one track a net, any assignment of nets to
-fingers can be wired, which the pair and the later mirror arrays rely on. An nfet row gets nsdm
+fingers can be wired, which the pair and the mirror arrays rely on. A row takes one gate length
+for all its fingers or one a finger (the cascode stack), and a track may be taller than the
+rest, with as many vias from each strip as its height holds. An nfet row gets nsdm
 and hvntm, a pfet row psdm, and ``_mark_hv`` merges the thick-oxide marker (hvi) over every
 diffusion, tap and poly of the cell.
 
@@ -35,11 +37,44 @@ pattern whose end fingers both belong to A gives A less source drop. ABBA with f
 side read -68 uV (n) and +168 uV (p) in the pairs bench. The default ABBABAAB ends on A at one
 side and B at the other and shares one centroid.
 
+Arrays
+------
+
+``pair_common_centroid``, ``mirror_array`` and ``quad_common_centroid`` build their rows from
+the same two-finger units as the pair, with a dummy on the body net at each end of every row.
+Their tracks are 0.28 um tall, so that a via2 can land on them, and the source track is 1 um
+tall (see Results). Rows are stacked bottom to top 0.3 um apart, and a net that more than one
+track carries is joined by a met3 column right of the rows, with a via2 on each of its met2
+tracks and a via1 and via2 stack on each of its met1 gate tracks. The body net is joined
+through the ring instead.
+
+* ``pair_common_centroid(type, w, l, fingers, pattern="AB")`` draws the pattern on one row and
+  the pattern with A and B swapped on the row above, so each device holds the same positions
+  over the two rows and both centroids fall on the middle of the array. ``fingers`` counts
+  each device's fingers over both rows.
+* ``mirror_array(type, w, l, ratio, units=1, rows=1, diode=True)`` gives device Mk
+  ``ratio[k] * units`` units. On one row, every device's units sit symmetrically about the
+  row's centre, which allows at most one odd count (it takes the centre unit). When two
+  devices tie for the outermost free places, the lower index goes outside, so a 1:1 mirror of
+  two units a side reads ``M0 M1 M1 M0`` with the diode next to both dummies, as MN5 and MN6
+  in the CFDDA. On two rows, the second row is the first reversed, which needs every count
+  even. With ``diode=True`` M0's drain is the gate net G.
+* ``quad_common_centroid(w, l, fingers)`` draws the CFDDA's input quad in four n-wells. Pair
+  one (MP1, MP2, wells on S12) sits top left and bottom right, pair two (MP3, MP4, wells on
+  S34) top right and bottom left. Each well is one interdigitated row in an n-well ring on its
+  pair's source, and the four wells are copies of one drawing placed symmetrically about the
+  origin, 2 um apart, so all four devices share one centroid. Every net leaves its two wells
+  in a met3 drop to its own met2 jog in the channel between the upper and lower wells.
+* ``cascode_stack(type, w, lengths, fingers=1)`` puts M1 to Mn in series on one diffusion, one
+  gate length each, from S through N1, N2 and so on to D. Neighbouring stacks share their end
+  regions, so every second one is reversed, and the inner nodes are contacted and joined. It
+  has no dummies, because nothing in it is matched, and sits in its own ring on B.
+
 Test cells
 ----------
 
-cells/library.py lists the twelve test cells, and cells/*.spice holds their schematics,
-written by hand. Every cell carries the taps its devices need, because a lone transistor fails
+cells/library.py lists the 21 test cells, cells/*.spice holds their schematics and
+cells/*.intent.toml their matching intents, all written by hand. Every cell carries the taps its devices need, because a lone transistor fails
 the latch-up rule LU.2 in Magic's full deck.
 
 .. list-table::
@@ -59,6 +94,22 @@ the latch-up rule LU.2 in Magic's full deck.
      - p-channel pair of the same size in its own n-well tied to the common source S, as the CFDDA's input pairs
    * - ring_ptap_nfet_w2_l0p5, ring_nwell_pfet_w2_l0p5
      - a bare one-finger device inside ``ptap_ring`` or ``nwell_ring``, 1 um clear of its contents
+   * - pair_cc_n_w1_l1_f8, pair_cc_p_w1_l1_f8
+     - the two pairs again, cross-coupled on two rows (AABB over BBAA)
+   * - quad_p_w1_l1_f8
+     - the input quad, W = 1 um, L = 1 um, eight fingers a device in each well
+   * - mirror_n_w2_l1_1to1_u2
+     - n-channel 1:1 mirror, units of two fingers of W = 2 um, L = 1 um, two a side, one row with the diode at both ends
+   * - mirror_p_w2_l1_1to4
+     - p-channel 1:4 mirror of the same units on one row (BBABB), on VDD
+   * - mirror_n_w2_l1_1to2to4_u2_2row
+     - n-channel 1:2:4 mirror, two units a ratio step, on two rows
+   * - mirror_p_w2_l1_1to1_u2_2row
+     - p-channel 1:1 mirror on two rows (AB over BA)
+   * - stack_n_w2_l1_0p5_f2
+     - n-channel cascode, W = 2 um, L = 1 um under L = 0.5 um, two stacks
+   * - stack_p_w2_l0p5_1_2_f1
+     - p-channel stack of three, L = 0.5, 1 and 2 um
 
 A ring with nothing inside is not a test cell, because the sign-off LVS refuses a schematic
 with no device.
@@ -148,13 +199,25 @@ Benches
 
 The two library benches are generated by benches/aucor/make_decks.py from the cell list. Every
 drain sits at vdd/2 on its own 0 V source and every gate follows one swept node, so the deck
-is a single DC sweep of 0 V to 3 V in 1 mV steps. For each device the deck finds where the
-drain current crosses 1 uA per um of width, interpolating ln(I) between steps.
+is a single DC sweep from 0.3 V to 2.5 V in 1 mV steps (every crossing lies between 0.67 V
+and 1.79 V over the three corners). For each device the deck finds where the drain current
+crosses 1 uA per um of width, interpolating ln(I) between steps. Two kinds of cell are biased
+differently:
+
+* In a mirror the diode's drain is its gate, so there every drain follows the gate through its
+  0 V source. All of the mirror's devices then run at VDS = VGS, and the reference kit device
+  is diode-connected as well.
+* A stack gets one instance a level. The measured device has its lower node on the rail, its
+  upper node on the 0 V source at vdd/2 and its gate on the swept node. Every node above it
+  sits at vdd/2 and every node below it on the rail, so every other device has VDS = 0, with
+  its gate on the rail.
 
 * ``devices`` compares each extracted transistor with the same kit device drawn as one
   instance a finger with no layout, and prints ``dvgs_mv`` for each.
-* ``pairs`` prints ``vos_uv``, the gate voltage of A minus that of B at equal drain currents
-  and equal drain voltages, for each extracted pair.
+* ``pairs`` prints ``vos_uv``, the gate voltage of one device minus that of the other at equal
+  current densities and equal drain voltages: A against B in each pair, MP1 against MP2, MP3
+  against MP4, MP1 against MP4 and MP2 against MP3 in the quad, and the diode against each
+  output in a mirror.
 
 An earlier form of the benches closed a feedback loop around each device and solved one
 operating point. It balanced on leakage with a gate beyond a rail at ss_m40_3v0, and with a

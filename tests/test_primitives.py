@@ -5,7 +5,8 @@ import re
 import klayout.db as db
 import pytest
 
-from aucor import mos, nwell_ring, pair_interdigitated, ptap_ring, tech
+from aucor import (cascode_stack, mirror_array, mos, nwell_ring, pair_common_centroid,
+                   pair_interdigitated, ptap_ring, quad_common_centroid, tech)
 from cells.library import CELLS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -185,6 +186,23 @@ REFUSALS = [
     ("empty ring box", lambda: ptap_ring((0, 0, 0, 2)), "empty"),
     ("ring narrower than a tap", lambda: nwell_ring((0, 0, 5, 5), width=0.2), "width"),
     ("off-grid ring box", lambda: ptap_ring((0, 0, 5.0025, 5)), "grid"),
+    ("common-centroid fingers that fill no repeat",
+     lambda: pair_common_centroid("nfet", 1, 1, 6), "repeats"),
+    ("common-centroid pattern of one side",
+     lambda: pair_common_centroid("nfet", 1, 1, 8, pattern="AA"), "pattern"),
+    ("mirror with two odd counts on one row", lambda: mirror_array("nfet", 2, 1, [1, 1]), "odd"),
+    ("mirror with an odd count on two rows",
+     lambda: mirror_array("nfet", 2, 1, [1, 2], rows=2), "even"),
+    ("mirror on three rows", lambda: mirror_array("nfet", 2, 1, [1, 1], units=2, rows=3), "rows"),
+    ("mirror of one device", lambda: mirror_array("nfet", 2, 1, [1]), "ratio"),
+    ("mirror ratio of zero", lambda: mirror_array("nfet", 2, 1, [1, 0]), "ratio step"),
+    ("mirror L below 0.5 um", lambda: mirror_array("pfet", 2, 0.4, [1, 4]), "L = 0.4"),
+    ("stack of one", lambda: cascode_stack("nfet", 2, [1]), "two or more"),
+    ("stack level below 0.5 um", lambda: cascode_stack("nfet", 2, [1, 0.45]), "L = 0.45"),
+    ("stack of no fingers", lambda: cascode_stack("nfet", 2, [1, 1], 0), "fingers"),
+    ("quad fingers that fill no repeat", lambda: quad_common_centroid(1, 1, 6), "repeats"),
+    ("quad wells too short for their exits", lambda: quad_common_centroid(1, 0.5, 4, pattern="AB"),
+     "too short"),
 ]
 
 
@@ -203,3 +221,72 @@ def test_ring_box_just_large_enough_is_accepted():
     ptap_ring(box, net="B", around=device)
     with pytest.raises(ValueError, match="smaller"):
         ptap_ring((box[0] + tech.DBU, *box[1:]), net="B", around=device)
+
+
+# matched arrays
+
+def centroid(device):
+    return (sum(device.finger_x) / device.fingers, sum(device.finger_y) / device.fingers)
+
+
+@pytest.mark.parametrize("build", [
+    lambda: pair_common_centroid("nfet", 1, 1, 8, source="VSS"),
+    lambda: pair_common_centroid("pfet", 1, 1, 8, pattern="ABBA"),
+    lambda: quad_common_centroid(1, 1, 8),
+    lambda: mirror_array("nfet", 2, 1, [1, 4]),
+    lambda: mirror_array("pfet", 2, 1, [1, 2, 4]),
+    lambda: mirror_array("nfet", 2, 1, [1, 2, 4], units=2, rows=2),
+    lambda: mirror_array("pfet", 2, 1, [1, 1], units=2, rows=2),
+])
+def test_matched_devices_share_a_centroid(build):
+    cell = build()
+    active = [device for device in cell.devices if not device.dummy]
+    assert len(active) >= 2
+    assert len({centroid(device) for device in active}) == 1
+
+
+def test_two_rows_put_each_device_on_both():
+    cell = pair_common_centroid("nfet", 1, 1, 8, source="VSS")
+    for device in cell.devices:
+        if not device.dummy:
+            assert len(set(device.finger_y)) == 2
+
+
+def test_mirror_one_to_one_puts_the_diode_at_both_ends():
+    cell = mirror_array("nfet", 2, 1, [1, 1], units=2)
+    fingers = sorted((x, device.name) for device in cell.devices for x in device.finger_x)
+    names = [name for _, name in fingers]
+    assert names[0] == "DUMMY_L" and names[-1] == "DUMMY_R"
+    assert names[1:-1] == ["M0"] * 2 + ["M1"] * 4 + ["M0"] * 2
+    diode = next(device for device in cell.devices if device.name == "M0")
+    assert diode.drain == diode.gate == "G"
+
+
+def test_mirror_counts_follow_the_ratio():
+    cell = mirror_array("nfet", 2, 1, [1, 2, 4], units=2, rows=2)
+    fingers = {device.name: device.fingers for device in cell.devices if not device.dummy}
+    assert fingers == {"M0": 4, "M1": 8, "M2": 16}
+    assert cell.ports == ["G", "D1", "D2", "VSS"]
+    assert mirror_array("pfet", 2, 1, [2, 1], diode=False).ports == ["D0", "G", "D1", "VDD"]
+
+
+def test_stack_levels_keep_their_lengths():
+    cell = cascode_stack("nfet", 2, [1, 0.5], 2)
+    by_name = {device.name: device for device in cell.devices}
+    assert (by_name["M1"].l, by_name["M2"].l) == (tech.um(1), tech.um(0.5))
+    assert (by_name["M1"].source, by_name["M1"].drain) == ("S", "N1")
+    assert (by_name["M2"].source, by_name["M2"].drain) == ("N1", "D")
+    # the second stack is reversed, so the row reads S M1 N1 M2 D M2 N1 M1 S
+    order = sorted((x, name) for name, device in by_name.items() for x in device.finger_x)
+    assert [name for _, name in order] == ["M1", "M2", "M2", "M1"]
+
+
+def test_quad_pairs_sit_on_the_diagonals():
+    cell = quad_common_centroid(1, 1, 8)
+    by_name = {device.name: device for device in cell.devices}
+    centre_x, centre_y = centroid(by_name["MP1"])
+    shifted = lambda name: {(x > centre_x, y > centre_y)
+                            for x, y in zip(by_name[name].finger_x, by_name[name].finger_y)}
+    assert shifted("MP1") == shifted("MP2") == {(False, True), (True, False)}
+    assert shifted("MP3") == shifted("MP4") == {(True, True), (False, False)}
+    assert by_name["MP1"].fingers == 16

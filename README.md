@@ -11,12 +11,12 @@ amplifier (CFDDA).
 
 ```
 make          # builds the library's test cells under build/gds and writes the bench decks
-make test     # unit tests, then the sign-off of the library and of the CFDDA
-make check-layout   # aucor check on every test cell against cells/NAME.intent.toml
+make test     # unit tests, aucor check on every test cell, then the sign-off of the library and of the CFDDA
 ```
 
 `python -m aucor check GDS --intent FILE` checks a cell's end dummies, guard rings and common
 centroids against a matching intent written by hand, which doc/library.rst describes.
+`make check-layout` runs it alone on every test cell with cells/NAME.intent.toml.
 
 `make` sets up its own Python environment in build/venv from pyproject.toml (klayout and
 pytest from PyPI). `.ci/run` does the same from a clean clone and then runs `make test`.
@@ -32,6 +32,10 @@ cell.write("build/gds")   # pair_p_w1_l1_f8.gds and pair_p_w1_l1_f8.spice
 |---|---|---|
 | `mos(type, w, l, fingers)` | one multi-finger transistor in its own guard ring on B | D G S B |
 | `pair_interdigitated(type, w, l, fingers, pattern, source, body)` | two matched devices in one row, an end dummy on the body net at each end, in a ring on the body net | DA DB GA GB S (and the body) |
+| `pair_common_centroid(type, w, l, fingers, pattern, source, body)` | the pair on two rows, cross-coupled (AB over BA), end dummies on every row, in one ring on the body net | DA DB GA GB S (and the body) |
+| `quad_common_centroid(w, l, fingers)` | the CFDDA's p-channel input quad MP1 to MP4 in four n-wells, each pair's two wells on one diagonal and tied to its source, all four devices on one centroid | D1 to D4, G1 to G4, S12 S34 |
+| `mirror_array(type, w, l, ratio, units, rows, diode)` | a ratioed mirror of two-finger units, placed so that every output's centroid sits on the reference's, on one row or two, end dummies, in a ring | G (or D0 and G), D1 to Dn, the source |
+| `cascode_stack(type, w, lengths, fingers)` | transistors in series on one diffusion, one L each, in a ring on B | D G1..Gn N1..Nn-1 S B |
 | `ptap_ring(inner, width, net, around)` | a closed p+ tap ring on li1 and met1 | the net |
 | `nwell_ring(inner, width, net, around)` | a closed n+ tap ring in an n-well on the named net | the net |
 
@@ -47,6 +51,8 @@ failed stands on signoff/pending, which `make test` prints.
 
 ## Status
 
-`signoff run signoff/aucor.toml` ends SIGNOFF PASS on the twelve test cells of
-cells/library.py. The CFDDA is not designed yet, so `signoff run signoff/cfdda.toml` ends
-SIGNOFF OPEN, with every row, cell and fault of its specification on signoff/pending.
+`signoff run signoff/aucor.toml` ends SIGNOFF PASS on the 21 test cells of
+cells/library.py, with the three planted layout faults (a pair's end dummy deleted, the dummy
+beside a mirror's diode deleted, a guard ring cut) each caught by `make check-layout`. The CFDDA is not designed yet, so `signoff run signoff/cfdda.toml` ends
+SIGNOFF OPEN, with every row, cell and fault of its specification that is not built or not met
+on signoff/pending. The MIM capacitor and the xhigh_po resistor are not drawn yet.
