@@ -87,3 +87,27 @@ A second reading of the plan raised four more cases. Each sets a rule that a ben
    * - At gain 8, waking up to a high output level can take longer than 100 us.
      - wake_us includes a gain-8 case that starts from Z = 0 with IN1 at 1.1 V. I(MP12) is raised within the current budget, or Z is precharged during wake-up, until that case meets 100 us. The ready count is set from the worst case.
      - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The rule stands in the pending row of ``wake_time``.
+
+Findings while building step 2
+------------------------------
+
+Building the matching primitives turned up one weakness that the plan did not foresee. The
+library's pair-offset row still passes, with thin margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Case
+     - Cause and change
+     - Status
+   * - A ratioed mirror on one row, or a 1:2:4 mirror on two, reads up to -81 uV of offset from
+       its layout alone (``signoff run signoff/aucor.toml`` of 2026-12-25, mirror_p_w2_l1_1to4),
+       against the limit of 100 uV, although every centroid agrees within 5 nm.
+     - The source strip beside an end dummy serves one active finger instead of two, so the
+       device that owns the row's ends sees less source drop. A 1 um source track with a via1
+       stack in every source strip cut the 1:2:4 mirror from -90 to -70 uV. The solve of the
+       extracted network is in the library guide, section Results.
+     - Open. ``mirror_array`` does not yet balance the ends of an unequal ratio. Mirrors in the
+       CFDDA (MN7/MN8, MP12/MP13) are sized in step 3 and must be checked against this before
+       layout in step 5.

@@ -230,9 +230,11 @@ than 0.1 uV. ngspice keeps a measured crossing to seven digits, so the offsets a
 Results
 -------
 
-From ``signoff run signoff/aucor.toml`` on 2026-12-24, on the tree this file was committed with, which
-ended SIGNOFF PASS. dvgs_mv at each corner of the library's limits (the ring test cells read
-exactly as nfet_w2_l0p5_f1 and pfet_w2_l0p5_f1):
+From ``signoff run signoff/aucor.toml`` on 2026-12-25, pinned to two cores, on the tree this
+file was committed with. It ended SIGNOFF PASS with the three layout faults caught; its spec
+step took 273 s and the whole run about 4 min 40 s. dvgs_mv at each corner of the library's
+limits for the cells of step 1 (the ring test cells read exactly as nfet_w2_l0p5_f1 and
+pfet_w2_l0p5_f1):
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +284,134 @@ exactly as nfet_w2_l0p5_f1 and pfet_w2_l0p5_f1):
      - -0.673, -0.658
      - -0.6664, -0.6512
 
-The pair offsets were +5.2 and -15 uV (n and p) at tt_27_3v3, against a limit of 100 uV.
+For the arrays the table gives the least and greatest dvgs_mv over the cell's devices. The
+worst of the whole run, -0.782 mV against the limit of ±1 mV, is the quad at ss_m40_3v0: its
+1 um fingers reach the met1 source track through a long, narrow diffusion strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_27_3v3
+     - ss_m40_3v0
+     - ff_85_3v6
+   * - pair_cc_n_w1_l1_f8
+     - 0.2389
+     - 0.238
+     - 0.2396
+   * - pair_cc_p_w1_l1_f8
+     - -0.543
+     - -0.546 to -0.545
+     - -0.5397 to -0.5396
+   * - quad_p_w1_l1_f8
+     - -0.780 to -0.758
+     - -0.782 to -0.760
+     - -0.7764 to -0.7544
+   * - mirror_n_w2_l1_1to1_u2
+     - 0.2288 to 0.2866
+     - 0.228 to 0.286
+     - 0.2302 to 0.2882
+   * - mirror_p_w2_l1_1to4
+     - -0.656 to -0.574
+     - -0.659 to -0.577
+     - -0.652 to -0.571
+   * - mirror_n_w2_l1_1to2to4_u2_2row
+     - 0.4359 to 0.5057
+     - 0.435 to 0.504
+     - 0.4373 to 0.5072
+   * - mirror_p_w2_l1_1to1_u2_2row
+     - -0.484
+     - -0.486
+     - -0.482
+   * - stack_n_w2_l1_0p5_f2
+     - 0.1252 to 0.264
+     - 0.1243 to 0.263
+     - 0.1257 to 0.2646
+   * - stack_p_w2_l0p5_1_2_f1
+     - -0.5454 to -0.316
+     - -0.549 to -0.318
+     - -0.5439 to -0.314
+
+Pair offsets vos_uv from the same run, against the limit of ±100 uV. For a mirror the first
+device is the diode M0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, devices
+     - tt_27_3v3
+     - ss_m40_3v0
+     - ff_85_3v6
+   * - pair_n_w1_l1_f8 A, B
+     - +5.2
+     - +5.0
+     - +5.3
+   * - pair_p_w1_l1_f8 A, B
+     - -15.0
+     - -15.0
+     - -15.2
+   * - pair_cc_n_w1_l1_f8 A, B
+     - 0
+     - 0
+     - 0
+   * - pair_cc_p_w1_l1_f8 A, B
+     - 0
+     - +1.0
+     - +0.1
+   * - quad_p_w1_l1_f8 MP1, MP2
+     - -15.0
+     - -14.0
+     - -14.6
+   * - quad_p_w1_l1_f8 MP3, MP4
+     - -15.0
+     - -15.0
+     - -14.6
+   * - quad_p_w1_l1_f8 MP1, MP4
+     - -22.0
+     - -22.0
+     - -22.0
+   * - quad_p_w1_l1_f8 MP2, MP3
+     - +8.0
+     - +7.0
+     - +7.2
+   * - mirror_n_w2_l1_1to1_u2 M0, M1
+     - -57.8
+     - -58.0
+     - -58.0
+   * - mirror_p_w2_l1_1to4 M0, M1
+     - -81.0
+     - -81.0
+     - -80.0
+   * - mirror_n_w2_l1_1to2to4_u2_2row M0, M1
+     - -70.0
+     - -69.0
+     - -70.2
+   * - mirror_n_w2_l1_1to2to4_u2_2row M0, M2
+     - -55.6
+     - -55.0
+     - -56.0
+   * - mirror_p_w2_l1_1to1_u2_2row M0, M1
+     - 0
+     - 0
+     - 0
+
+The cross-coupled pairs read zero, and the quad's pairs read at most 22 uV. The mirrors on
+one row or with unequal counts are where the margin is thin, and the cause is the row's ends,
+not the centroids (``aucor check`` finds every centroid within 5 nm). Each pair of fingers
+shares a source strip, but the strip beside an end dummy serves one active finger, because the
+dummy carries no current, so that finger's source sits nearer the rail. Solving the resistor
+network of the extracted mirror_p_w2_l1_1to4 from this run, with 2 uA in every active finger
+and none in the dummies, puts the diode's two sources 0.502 mV from VDD and eight of the
+output's ten sources 0.5005 to 0.5018 mV from it, but the two end fingers, both the output's,
+only 0.295 and 0.230 mV. The output's mean drop is 0.060 mV less than the diode's, which with
+the body effect (gm + gmb over gm, about 1.27) comes to about 77 uV, against the bench's
+-81 uV. The same solve of mirror_n_w2_l1_1to1_u2, whose diode takes both ends, gives its
+diode a mean drop 20 uV less than the output's, about 52 uV with the body effect, against
+-57.8 uV. The pairs and the 1:1 mirror on two rows put both devices at the row ends equally
+often, so the end effect cancels there; the 1:2:4 mirror on two rows does not, and reads
+-70 uV. The 1 um source track, with a via1 stack in every source strip, cut that figure from
+-90 to -70 uV in an earlier run of 2026-12-24. ``mirror_array`` does not yet balance the ends
+of an unequal ratio; that is open work, and the thin margin is listed in the design review.
 
 As a hand check at one point, the extracted netlist of nfet_w2_l0p5_f1 has 93.9 Ohm from the
 S pin to the device's source and 94.1 Ohm on the drain side, found by solving its resistor
