@@ -6,7 +6,7 @@ import klayout.db as db
 
 from . import route, tech
 from .cell import Cell, Device
-from .mos import _count, _enclose, _mark_hv, _size, unit_row
+from .mos import _count, _enclose, _mark_hv, _repeats, _size, unit_row
 from .row import SD_WIDTH, Row, TRACK_VIA2
 
 ROW_GAP = tech.um(0.3)       # between the outermost shapes of two stacked rows
@@ -126,14 +126,8 @@ def pair_common_centroid(type, w, l, fingers, pattern="AB", source="S", body=Non
     """
     w_units, l_units = _size(type, w, l)
     fingers = _count(fingers, "fingers")
-    if not pattern or set(pattern) != {"A", "B"} or pattern.count("A") != pattern.count("B"):
-        raise ValueError(f"pattern {pattern!r} must hold A and B equally often")
-    per_repeat = 4 * pattern.count("A")
-    if fingers % per_repeat:
-        raise ValueError(f"{fingers} fingers a side do not fill whole repeats of {pattern!r} "
-                         f"on two rows ({per_repeat} fingers a side each)")
     body = body or source
-    first = pattern * (fingers // per_repeat)
+    first = pattern * _repeats(pattern, fingers, 4, " on two rows")
     second = first.translate(str.maketrans("AB", "BA"))
     name = name or f"pair_cc_{type[0]}_w{w}_l{l}_f{fingers}".replace(".", "p")
     cell = Cell(name, ports=["DA", "DB", "GA", "GB", source] + ([body] if body != source else []))
@@ -279,13 +273,7 @@ def quad_common_centroid(w, l, fingers, pattern="ABBABAAB", name=None):
     """
     w_units, l_units = _size("pfet", w, l)
     fingers = _count(fingers, "fingers")
-    if not pattern or set(pattern) != {"A", "B"} or pattern.count("A") != pattern.count("B"):
-        raise ValueError(f"pattern {pattern!r} must hold A and B equally often")
-    per_repeat = 2 * pattern.count("A")
-    if fingers % per_repeat:
-        raise ValueError(f"{fingers} fingers a side do not fill whole repeats of {pattern!r} "
-                         f"({per_repeat} fingers a side each)")
-    letters = pattern * (fingers // per_repeat)
+    letters = pattern * _repeats(pattern, fingers, 2)
     name = name or f"quad_p_w{w}_l{l}_f{fingers}".replace(".", "p")
     cell = Cell(name, ports=["D1", "D2", "D3", "D4", "G1", "G2", "G3", "G4", "S12", "S34"])
 

@@ -25,6 +25,19 @@ def _count(value, what):
     return value
 
 
+def _repeats(pattern, fingers, per_unit, where=""):
+    """How many times `pattern` (units of A and B, equally often) repeats to give each
+    device `fingers` fingers, with `per_unit` fingers a side for each letter of a repeat."""
+    if not isinstance(pattern, str) or not pattern or set(pattern) != {"A", "B"} \
+            or pattern.count("A") != pattern.count("B"):
+        raise ValueError(f"pattern {pattern!r} must hold A and B equally often")
+    per_repeat = per_unit * pattern.count("A")
+    if fingers % per_repeat:
+        raise ValueError(f"{fingers} fingers a side do not fill whole repeats of {pattern!r}"
+                         f"{where} ({per_repeat} fingers a side each)")
+    return fingers // per_repeat
+
+
 def unit_row(units, drains, gates, source, body):
     """Fingers, regions and devices of a row of two-finger units that share their drain, one
     unit a letter of `units`, with a dummy on the body net at each end."""
@@ -148,14 +161,8 @@ def pair_interdigitated(type, w, l, fingers, pattern="ABBABAAB", source="S", bod
     """
     w_units, l_units = _size(type, w, l)
     fingers = _count(fingers, "fingers")
-    if not pattern or set(pattern) != {"A", "B"} or pattern.count("A") != pattern.count("B"):
-        raise ValueError(f"pattern {pattern!r} must hold A and B equally often")
-    per_repeat = 2 * pattern.count("A")
-    if fingers % per_repeat:
-        raise ValueError(f"{fingers} fingers a side do not fill whole repeats of {pattern!r} "
-                         f"({per_repeat} fingers a side each)")
     body = body or source
-    units = pattern * (fingers // per_repeat)
+    units = pattern * _repeats(pattern, fingers, 2)
     name = name or f"pair_{type[0]}_w{w}_l{l}_f{fingers}".replace(".", "p")
 
     ports = ["DA", "DB", "GA", "GB", source] + ([body] if body != source else [])
