@@ -4,9 +4,9 @@ import itertools
 
 import klayout.db as db
 
-from . import route, tech
+from . import inputs, route, tech
 from .cell import Cell, Device
-from .mos import _count, _enclose, _mark_hv, _repeats, _size, unit_row
+from .mos import PAIR_PORTS, _enclose, _mark_hv, _repeats, _size, unit_row
 from .row import SD_WIDTH, Row, TRACK_VIA2
 
 ROW_GAP = tech.um(0.3)       # between the outermost shapes of two stacked rows
@@ -125,12 +125,13 @@ def pair_common_centroid(type, w, l, fingers, pattern="AB", source="S", body=Non
     on the body net. Ports are DA DB GA GB and the source, then the body if it differs.
     """
     w_units, l_units = _size(type, w, l)
-    fingers = _count(fingers, "fingers")
-    body = body or source
+    fingers = inputs.count("fingers", fingers)
+    body = source if body is None else body
+    inputs.ports(PAIR_PORTS, {"source": source, "body": body}, same=[("source", "body")])
     first = pattern * _repeats(pattern, fingers, 4, " on two rows")
     second = first.translate(str.maketrans("AB", "BA"))
     name = name or f"pair_cc_{type[0]}_w{w}_l{l}_f{fingers}".replace(".", "p")
-    cell = Cell(name, ports=["DA", "DB", "GA", "GB", source] + ([body] if body != source else []))
+    cell = Cell(name, ports=[*PAIR_PORTS, source] + ([body] if body != source else []))
     return _rows_in_ring(cell, type, w_units, l_units, [first, second],
                          {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, source, body)
 
@@ -140,7 +141,7 @@ def _symmetric_row(counts):
     total = sum(counts)
     odd = [index for index, count in enumerate(counts) if count % 2]
     if len(odd) > 1:
-        raise ValueError(f"unit counts {counts} have more than one odd count, so they cannot "
+        raise ValueError(f"ratio: unit counts {counts} have more than one odd count, so they cannot "
                          f"share one centre in one row; double the units or use two rows")
     slots = [None] * total
     if odd:
@@ -179,26 +180,31 @@ def mirror_array(type, w, l, ratio, units=1, rows=1, diode=True, source=None, bo
     VSS for an nfet mirror and VDD for a pfet one.
     """
     w_units, l_units = _size(type, w, l)
-    units = _count(units, "units")
-    rows = _count(rows, "rows")
+    units = inputs.count("units", units)
+    rows = inputs.count("rows", rows)
     if rows > 2:
-        raise ValueError(f"a mirror has one or two rows, not {rows}")
+        raise ValueError(f"rows = {rows}: a mirror has one or two rows")
     if not isinstance(ratio, (list, tuple)) or len(ratio) < 2:
-        raise ValueError(f"ratio {ratio!r} must list two or more whole numbers")
-    counts = [_count(step, "each ratio step") * units for step in ratio]
-    source = source or ("VSS" if type == "nfet" else "VDD")
-    body = body or source
+        raise ValueError(f"ratio = {ratio!r}: must list two or more whole numbers")
+    counts = [inputs.count(f"ratio[{index}]", step, "a ratio step") * units
+              for index, step in enumerate(ratio)]
+    inputs.flag("diode", diode)
+    if source is None:
+        source = "VSS" if type == "nfet" else "VDD"
+    body = source if body is None else body
     names = [f"M{index}" for index in range(len(counts))]
     drains = {name_: f"D{index}" for index, name_ in enumerate(names)}
     if diode:
         drains["M0"] = "G"
+    inputs.ports(["G"] + [drains[name_] for name_ in names if name_ != "M0" or not diode],
+                 {"source": source, "body": body}, same=[("source", "body")])
     gates = {name_: "G" for name_ in names}
     if rows == 1:
         slots = [_symmetric_row(counts)]
     else:
         odd = [count for count in counts if count % 2]
         if odd:
-            raise ValueError(f"unit counts {counts} must all be even on two rows")
+            raise ValueError(f"rows = 2: unit counts {counts} must all be even on two rows")
         first = _spread_row([count // 2 for count in counts])
         slots = [first, first[::-1]]
     label = "to".join(str(step) for step in ratio)
@@ -272,7 +278,7 @@ def quad_common_centroid(w, l, fingers, pattern="ABBABAAB", name=None):
     are D1 D2 D3 D4 G1 G2 G3 G4 S12 S34.
     """
     w_units, l_units = _size("pfet", w, l)
-    fingers = _count(fingers, "fingers")
+    fingers = inputs.count("fingers", fingers)
     letters = pattern * _repeats(pattern, fingers, 2)
     name = name or f"quad_p_w{w}_l{l}_f{fingers}".replace(".", "p")
     cell = Cell(name, ports=["D1", "D2", "D3", "D4", "G1", "G2", "G3", "G4", "S12", "S34"])

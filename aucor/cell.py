@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import tech
+from . import inputs, tech
 
 
 @dataclass
@@ -47,8 +47,7 @@ def fmt_um(units):
 
 class Cell:
     def __init__(self, name, ports=()):
-        if not name or not name.replace("_", "").isalnum():
-            raise ValueError(f"cell name {name!r} must be letters, digits and underscores")
+        inputs.cell_name("name", name)
         self.name = name
         self.layout = db.Layout()
         self.layout.dbu = tech.DBU

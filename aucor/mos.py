@@ -2,27 +2,24 @@
 
 import klayout.db as db
 
-from . import tech
+from . import inputs, tech
 from .cell import Cell
 from .rings import clearance, draw_ring, link_gate, link_track
 from .row import Finger, Row
 
 
-def _size(type, w, l):
-    if type not in tech.DEVICES:
-        raise ValueError(f"unknown device type {type!r}; use one of {', '.join(tech.DEVICES)}")
-    w_units, l_units = tech.um(w), tech.um(l)
+def _size(type, w, l, l_param="l"):
+    if not isinstance(type, str) or type not in tech.DEVICES:
+        raise ValueError(f"type = {type!r}: unknown device type; use one of {', '.join(tech.DEVICES)}")
+    w_units, l_units = inputs.length("w", w), inputs.length(l_param, l)
     if l_units < tech.L_MIN:
-        raise ValueError(f"L = {l} um is under the 5 V device's {tech.L_MIN * tech.DBU} um")
+        raise ValueError(f"{l_param}: L = {l} um is under the 5 V device's {tech.L_MIN * tech.DBU} um")
     if w_units < tech.W_MIN:
-        raise ValueError(f"W = {w} um is under the kit's {tech.W_MIN * tech.DBU} um")
+        raise ValueError(f"w: W = {w} um is under the kit's {tech.W_MIN * tech.DBU} um")
     return w_units, l_units
 
 
-def _count(value, what):
-    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-        raise ValueError(f"{what} must be a whole number of at least 1, not {value!r}")
-    return value
+PAIR_PORTS = ("DA", "DB", "GA", "GB")
 
 
 def _repeats(pattern, fingers, per_unit, where=""):
@@ -30,10 +27,10 @@ def _repeats(pattern, fingers, per_unit, where=""):
     device `fingers` fingers, with `per_unit` fingers a side for each letter of a repeat."""
     if not isinstance(pattern, str) or not pattern or set(pattern) != {"A", "B"} \
             or pattern.count("A") != pattern.count("B"):
-        raise ValueError(f"pattern {pattern!r} must hold A and B equally often")
+        raise ValueError(f"pattern = {pattern!r}: must hold A and B equally often")
     per_repeat = per_unit * pattern.count("A")
     if fingers % per_repeat:
-        raise ValueError(f"{fingers} fingers a side do not fill whole repeats of {pattern!r}"
+        raise ValueError(f"fingers = {fingers}: fingers a side do not fill whole repeats of {pattern!r}"
                          f"{where} ({per_repeat} fingers a side each)")
     return fingers // per_repeat
 
@@ -91,7 +88,8 @@ def mos(type, w, l, fingers=1, name=None, ring=True):
     nfet, an n-well ring for a pfet. Ports are D G S B.
     """
     w_units, l_units = _size(type, w, l)
-    fingers = _count(fingers, "fingers")
+    fingers = inputs.count("fingers", fingers)
+    inputs.flag("ring", ring)
     name = name or f"{type}_w{w}_l{l}_f{fingers}".replace(".", "p")
     cell = Cell(name, ports=["D", "G", "S", "B"])
     regions = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
@@ -116,10 +114,10 @@ def cascode_stack(type, w, lengths, fingers=1, name=None):
     guard ring on B. Ports are D, G1 to Gn, N1 to Nn-1, S and B.
     """
     if not isinstance(lengths, (list, tuple)) or len(lengths) < 2:
-        raise ValueError(f"a stack needs a list of two or more gate lengths, not {lengths!r}")
-    sizes = [_size(type, w, l) for l in lengths]
+        raise ValueError(f"lengths = {lengths!r}: a stack needs a list of two or more gate lengths")
+    sizes = [_size(type, w, l, f"lengths[{index}]") for index, l in enumerate(lengths)]
     w_units = sizes[0][0]
-    fingers = _count(fingers, "fingers")
+    fingers = inputs.count("fingers", fingers)
     levels = len(lengths)
     name = name or (f"stack_{type[0]}_w{w}_l" + "_".join(str(l) for l in lengths)
                     + f"_f{fingers}").replace(".", "p")
@@ -160,13 +158,16 @@ def pair_interdigitated(type, w, l, fingers, pattern="ABBABAAB", source="S", bod
     one side and B at the other and still shares one centroid.
     """
     w_units, l_units = _size(type, w, l)
-    fingers = _count(fingers, "fingers")
-    body = body or source
+    fingers = inputs.count("fingers", fingers)
+    inputs.flag("ring", ring)
+    body = source if body is None else body
+    inputs.ports(PAIR_PORTS, {"source": source, "body": body}, same=[("source", "body")])
+    if not ring and body != source:
+        raise ValueError("ring = False: a pair whose body differs from its source needs its ring")
     units = pattern * _repeats(pattern, fingers, 2)
     name = name or f"pair_{type[0]}_w{w}_l{l}_f{fingers}".replace(".", "p")
 
-    ports = ["DA", "DB", "GA", "GB", source] + ([body] if body != source else [])
-    cell = Cell(name, ports=ports)
+    cell = Cell(name, ports=[*PAIR_PORTS, source] + ([body] if body != source else []))
     fingers_list, regions, devices = unit_row(
         units, {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, source, body)
     sd_tracks = list(dict.fromkeys([body, source, "DA", "DB"]))
@@ -176,8 +177,6 @@ def pair_interdigitated(type, w, l, fingers, pattern="ABBABAAB", source="S", bod
     _pins(cell, row, skip=(body,) if ring else ())
     if ring:
         _enclose(cell, [row], type, body)
-    elif body != source:
-        raise ValueError("a pair whose body differs from its source needs its ring")
     _mark_hv(cell)
     return cell
 

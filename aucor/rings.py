@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from . import tech
+from . import inputs, tech
 from .cell import Cell
 from .row import spread
 
@@ -102,21 +102,21 @@ def link_gate(cell, strip, sides):
 
 
 def _ring(kind, inner, width, net, around, name):
-    if not isinstance(net, str) or not net:
-        raise ValueError("a ring needs a net name")
-    width_units = tech.um(width)
-    if len(inner) != 4:
-        raise ValueError("the inner box is (left, bottom, right, top) in um")
-    box = db.Box(*(tech.um(value) for value in inner))
-    if box.width() <= 0 or box.height() <= 0:
-        raise ValueError("the inner box is empty")
-    cell = Cell(name or f"{kind}_ring", ports=[net])
+    inputs.net("net", net)
+    width_units = inputs.length("width", width)
+    if width_units < tech.TAP_WIDTH:
+        raise ValueError(f"width = {width}: under the tap's {tech.TAP_WIDTH * tech.DBU} um")
+    box = inputs.box("inner", inner)
     if around is not None:
+        if not isinstance(around, Cell):
+            raise ValueError(f"around = {around!r}: must be a Cell")
         needed = clearance(around, kind)
         if not box.contains(needed.p1) or not box.contains(needed.p2):
             raise ValueError(
-                f"the ring's inner box {inner} is smaller than its contents, which need "
-                f"{tuple(round(v * tech.DBU, 3) for v in (needed.left, needed.bottom, needed.right, needed.top))}")
+                f"inner = {tuple(inner)!r}: the ring's inner box is smaller than its contents, "
+                f"which need {tuple(round(v * tech.DBU, 3) for v in (needed.left, needed.bottom, needed.right, needed.top))}")
+    cell = Cell(name or f"{kind}_ring", ports=[net])
+    if around is not None:
         cell.add(around, pins=True)
         cell.ports = list(dict.fromkeys(around.ports + [net]))
     draw_ring(cell, box, width_units, kind, net)

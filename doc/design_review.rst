@@ -111,3 +111,14 @@ library's pair-offset row still passes, with thin margin.
      - Open. ``mirror_array`` does not yet balance the ends of an unequal ratio. Mirrors in the
        CFDDA (MN7/MN8, MP12/MP13) are sized in step 3 and must be checked against this before
        layout in step 5.
+
+Argument checks
+---------------
+
+Tried as a new user would, the foundation's generators drew broken cells from malformed
+arguments without a word: a pair whose source was named ``DA`` shorted the source to drain A, a
+ring around an inverted box was drawn around the swapped box, and ``mos("nfet", True, 0.5)``
+drew a 1 um device. Every primitive now refuses such arguments before it draws, through the
+shared checks in ``aucor.inputs``. The calls that exposed the fault, with further cases on
+every primitive, are in tests/test_inputs.py, together with the names ``S_1`` and ``VDD``, which
+must still pass.

@@ -8,6 +8,17 @@ number of fingers and the centre of each finger's channel. ``Cell.subcircuit()``
 finger, and ``Cell.write(folder)`` writes ``NAME.gds`` and ``NAME.spice``. Coordinates are
 integers in database units of 5 nm, and ``tech.um()`` refuses any size off that grid.
 
+A primitive checks its arguments before it draws anything, with the checks in
+``aucor.inputs`` that every primitive shares. A size must be a real, finite number of um on the
+grid, and a count a whole number of at least 1, so ``True``, ``"2"``, NaN and inf are refused
+rather than read as 1 um or passed on to klayout.db. A net name must be a letter followed by
+letters, digits and underscores (``S_1`` and ``VDD`` pass, ``a b``, ``S[0]`` and an empty name
+do not), and it must differ from every other port of the cell, in any case, since SPICE folds
+case. A pair's body may equal its source, which is the default. A ring's inner box must have its
+right beyond its left and its top beyond its bottom, because ``db.Box`` would silently swap an
+inverted pair. Each refusal is a ``ValueError`` whose message starts with the parameter and the
+value, as in ``source = 'DA' collides with the port DA``.
+
 Drawing
 -------
 

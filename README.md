@@ -39,7 +39,9 @@ cell.write("build/gds")   # pair_p_w1_l1_f8.gds and pair_p_w1_l1_f8.spice
 | `ptap_ring(inner, width, net, around)` | a closed p+ tap ring on li1 and met1 | the net |
 | `nwell_ring(inner, width, net, around)` | a closed n+ tap ring in an n-well on the named net | the net |
 
-W is the width of one finger, and sizes are in um on the 5 nm grid. doc/library.rst
+W is the width of one finger, and sizes are in um on the 5 nm grid. A primitive refuses a
+size that is not a finite number, a net name that is malformed or meets another port, and an
+inverted ring box, with a ValueError that names the parameter, before it draws anything. doc/library.rst
 describes the drawing and the library's benches.
 
 ## Tools
