@@ -122,3 +122,37 @@ drew a 1 um device. Every primitive now refuses such arguments before it draws, 
 shared checks in ``aucor.inputs``. The calls that exposed the fault, with further cases on
 every primitive, are in tests/test_inputs.py, together with the names ``S_1`` and ``VDD``, which
 must still pass.
+
+Findings while building step 3
+------------------------------
+
+Step 3 (CFDDA sizing and schematic) has built the bias reference and the buffer so far. Two
+simulations contradicted the plan, and the design was changed at the cause. doc/cfdda.rst gives
+the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Case
+     - Cause and change
+     - Status
+   * - The buffer with cascoded Miller capacitors (from the folding nodes to OUT) read 84 degrees
+       of phase margin at tt, yet its closed loop peaked by 7 to 13 dB and its step rang.
+     - A resonance near 6.7 MHz brought the loop gain back to -6 dB where its phase crossed
+       -180 degrees: the phase margin was large and the gain margin was 6 dB. The compensation is
+       now a Miller capacitor on each output gate with a 75 kOhm xhigh_po nulling resistor, which
+       keeps 31.7 dB or more of gain margin at every corner. The buffer bench prints the gain margin beside the
+       phase margin.
+     - Covered for the buffer alone: the project row ``buffer_phase_margin`` passes on the
+       schematic at all 17 corners, least 57.2 degrees (design review R24, first part). The
+       buffer's phase at fc inside the block is measured once the follower and gain benches exist.
+   * - The plan says that the reference's ΔVGS is nearly flat over temperature, so that I0
+       follows 1/R.
+     - In the kit's models (both the combined set that signoff uses and the older libs.tech/ngspice set) the drop on RB is proportional to absolute
+       temperature (65 mV at -40 C, 86 mV at 27 C, 105 mV at 85 C), and RB falls as it warms,
+       so I0 spans 0.65 to 1.47 of its tt value, with temperature and the resistor corner. The buffer and bias draw
+       1.5 times their tt current at ff_85_3v6_rclow, which leaves the front end about 6.7 uA at tt
+       for the plan's aim of 27 uA at every corner.
+     - Open. The front end is sized against that budget in step 3; a reference with a smaller
+       spread stays one of the plan's levers.
