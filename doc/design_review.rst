@@ -141,18 +141,95 @@ the runs.
        of phase margin at tt, yet its closed loop peaked by 7 to 13 dB and its step rang.
      - A resonance near 6.7 MHz brought the loop gain back to -6 dB where its phase crossed
        -180 degrees: the phase margin was large and the gain margin was 6 dB. The compensation is
-       now a Miller capacitor on each output gate with a 75 kOhm xhigh_po nulling resistor, which
-       keeps 31.7 dB or more of gain margin at every corner. The buffer bench prints the gain margin beside the
-       phase margin.
+       now a Miller capacitor on each output gate with a nulling resistor (first 75 kOhm of
+       xhigh_po, then a transistor in triode, below), which keeps 26.6 dB or more of gain margin at
+       every corner. The buffer bench prints the gain margin beside the phase margin.
      - Covered for the buffer alone: the project row ``buffer_phase_margin`` passes on the
-       schematic at all 17 corners, least 57.2 degrees (design review R24, first part). The
-       buffer's phase at fc inside the block is measured once the follower and gain benches exist.
+       schematic at all 17 corners, least 57.1 degrees (design review R24, first part). The
+       follower and gain benches carry the real buffer in every loop.
    * - The plan says that the reference's ΔVGS is nearly flat over temperature, so that I0
        follows 1/R.
      - In the kit's models (both the combined set that signoff uses and the older libs.tech/ngspice set) the drop on RB is proportional to absolute
        temperature (65 mV at -40 C, 86 mV at 27 C, 105 mV at 85 C), and RB falls as it warms,
        so I0 spans 0.65 to 1.47 of its tt value, with temperature and the resistor corner. The buffer and bias draw
-       1.5 times their tt current at ff_85_3v6_rclow, which leaves the front end about 6.7 uA at tt
-       for the plan's aim of 27 uA at every corner.
-     - Open. The front end is sized against that budget in step 3; a reference with a smaller
+       1.5 times their tt current at ff_85_3v6_rclow, which left the front end about 6.7 uA at tt
+       for the plan's aim of 27 uA at every corner. Each class-AB stack of the buffer now carries
+       I_SB/2 through half-width devices, which gives back 2.0 uA at tt (3.0 uA at
+       ff_85_3v6_rclow) with the output pair's standby current unchanged.
+     - The block draws 17.8 uA at tt_27_3v3 and 26.7 uA at ff_85_3v6_rclow at code 4 on the
+       schematic, without the slew-enhancement branch and the OK detector, which are still to
+       come; code 7 and the widened I_SB source are not yet run. A reference with a smaller
        spread stays one of the plan's levers.
+   * - The buffer's xhigh_po nulling resistors made ngspice's operating point fail (an overflow
+       in the resistor model's voltage coefficient) in 6 of 17 runs of the difference bench and
+       in one of the buffer bench.
+     - Every overflow was in the body of the NG side's resistor, whose node towards the Miller
+       capacitor only that resistor holds at DC. The nulling resistors are
+       now transistors in triode (a pfet with its gate on VSS on PG, an nfet with its gate on VDD
+       on NG). The bias reference's resistor carries DC current and stays xhigh_po.
+     - Covered: no run of the buffer, follower, gain or difference bench has failed since, at
+       17 corners.
+   * - The mirror MN5/MN6 (plan: W = 10 um, L = 40 um) sat in triode, and the gain error read 1.6
+       to 2.0 % at +200 mV.
+     - A low-voltage cascode that holds MN5's and MN6's drains at 0.12 to 0.29 V is below a VDSAT
+       of 0.33 V at that gm/Id. A 20/20 mirror with CN from a long n-diode keeps them saturated:
+       0.12 to 0.46 % at 17 corners.
+     - Covered on the schematic by the difference bench; the hand check under mismatch is open
+       (R23 below).
+   * - ngspice's operating point can land in a false state, with nodes beyond the rails, because
+       the schematic has no junction diodes.
+     - Seen on the copy of the block that the follower and gain benches build for the X loop, at
+       ff_85_3v6_rchigh; a VDD ramp from 0 V does not reach it. The benches hint that copy to
+       VREF.
+     - Open as a weakness: a Monte Carlo sample or a new bench can meet such a state again. The
+       remedy is junction areas on the schematic's devices.
+
+Cases from the third reading and the prototype
+----------------------------------------------
+
+The plan lists R15 to R26 with its fixes. Their state in the project:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Id
+     - What holds it now
+     - Still open
+   * - R15, R22
+     - No follower on node A; MN7 (four units of W = 5 um, L = 2 um) sits on node A itself. The
+       gain bench's gain-8 margin, least 55.7 degrees at 17 corners on the schematic.
+     - The sizing script's table of node A's capacitances and |rx(fc)|.
+   * - R16
+     - Nothing yet.
+     - The powerdown bench (plan step 4).
+   * - R17, R25
+     - Nothing yet.
+     - The slew-enhancement branch and the step bench.
+   * - R18
+     - Nothing yet.
+     - The common-mode bench.
+   * - R19
+     - The project row x_loop_margin: the gain bench's Tian probe at MP4's gate, gains 1 and 8,
+       least 51.8 degrees at 17 corners on the schematic.
+     - The extracted netlist (plan step 5).
+   * - R20
+     - Node A rests at 0.73 V (ff_85_3v6_rclow) to 0.90 V (ss_m40_3v0_rchigh) with the inputs at
+       VREF on the development bench; MP3's own margin was not printed.
+     - The sizing script's margin print with IN3 at 0.7 V, and the common-mode bench.
+   * - R21
+     - Nothing yet.
+     - The 1 mV injection test and the sizing script's offset terms.
+   * - R23
+     - The difference bench at 17 corners on the schematic (least margin 0.455 % against 3 %).
+     - The hand check with ±3σ of tail and mirror imbalance fails at ss_m40_3v0 (6.2 % and
+       6.1 % one at a time, 14.2 % together); doc/cfdda.rst lists it with the two further points
+       tried. The row gain_error_mismatch comes with the Monte Carlo benches.
+   * - R24
+     - The buffer bench and its row buffer_phase_margin (least 57.1 degrees); every loop bench
+       uses the real buffer.
+     - The extracted netlist.
+   * - R26
+     - The block meets every row that has a bench at 17 corners on the schematic, at 17.8 uA
+       (tt) to 26.7 uA (ff_85_3v6_rclow).
+     - The gain error under mismatch (R23), the slew branch and the benches still to come.

@@ -8,8 +8,7 @@ Vin IN 0 {vin}
 Vt2 T2 0 0
 Vt1 T1 0 0
 Vt0 T0 0 0
-Voff OFF 0 0
-Xbias VDD 0 NB PB PD cfdda_bias
+Xbias VDD 0 NB PB PD OFF cfdda_bias
 Xbuf VDD 0 IN X OUT NB PB T2 T1 T0 OFF cfdda_buf
 * Tian probe: Vi in series from OUT to the input side X, Ii into X
 Vi OUT X dc 0 ac 0

@@ -3,9 +3,10 @@
 * T2 is at VDD. The poles are R-C nodes driven by ideal sources; OUT is an ideal source, so the
 * bench's load does not change the loop. Parameters: a0, p1, p2, p3 (Hz).
 .param a0=1000 p1=1k p2=2meg p3=10meg
-.subckt cfdda_bias VDD VSS NB PB PD
+.subckt cfdda_bias VDD VSS NB PB PD OFF
 RNB NB VSS 1meg
 RPB PB VSS 1meg
+ROFF OFF VSS 1meg
 .ends cfdda_bias
 .subckt cfdda_buf VDD VSS IN FB OUT NB PB T2 T1 T0 OFF
 B1 VSS N1 I = {a0*1e-3}*(1 + v(T2, VSS)/v(VDD, VSS))*(v(IN) - v(FB))

@@ -55,8 +55,11 @@ failed stands on signoff/pending, which `make test` prints.
 
 `signoff run signoff/aucor.toml` ends SIGNOFF PASS on the 21 test cells of
 cells/library.py, with the three planted layout faults (a pair's end dummy deleted, the dummy
-beside a mirror's diode deleted, a guard ring cut) each caught by `make check-layout`. Of the CFDDA, the bias reference and the buffer exist as
-schematics in design/cfdda/cfdda.spice, and the buffer's own bench holds the project row
-`buffer_phase_margin` on the schematic at all 17 corners (doc/cfdda.rst). The rest of the block
-is not designed yet, so `signoff run signoff/cfdda.toml` ends SIGNOFF OPEN, with every row,
-cell and fault of its specification that is not built or not met on signoff/pending. The MIM capacitor and the xhigh_po resistor are not drawn yet.
+beside a mirror's diode deleted, a guard ring cut) each caught by `make check-layout`. The CFDDA exists as a transistor schematic of kit devices,
+design/cfdda/cfdda.spice, typed by hand. On that schematic the follower, gain, difference and
+buffer benches hold the rows quiescent_current, follower_bandwidth, phase_margin, gain_error,
+gain_phase_margin and the project's rows x_loop_margin and buffer_phase_margin at all 17 corners
+(doc/cfdda.rst). The block is not laid out, and its offset, swing, power-down, trim and step
+benches, its slew-enhancement branch and its sizing script are not written yet, so
+`signoff run signoff/cfdda.toml` ends SIGNOFF OPEN, with every row, cell and fault of its
+specification that is not built or not met on signoff/pending. The MIM capacitor and the xhigh_po resistor are not drawn yet.
