@@ -172,8 +172,11 @@ the runs.
    * - The mirror MN5/MN6 (plan: W = 10 um, L = 40 um) sat in triode, and the gain error read 1.6
        to 2.0 % at +200 mV.
      - A low-voltage cascode that holds MN5's and MN6's drains at 0.12 to 0.29 V is below a VDSAT
-       of 0.33 V at that gm/Id. A 20/20 mirror with CN from a long n-diode keeps them saturated:
-       0.12 to 0.46 % at 17 corners.
+       of 0.33 V at that gm/Id. A 20/20 mirror with CN from a long n-diode kept them saturated
+       (0.12 to 0.46 % at 17 corners). The mirror now in the schematic is again 10/40 (two 10/20
+       in series) for R23, with CN from a W = 0.7 um, L = 20 um diode: its drains rest at 0.27 to
+       0.32 V at ss_m40_3v0 and 0.46 to 0.50 V at ff_85_3v6 over the sweep, and the gain error
+       reads 0.17 to 0.43 % at 17 corners; its VDSAT at that point was not printed.
      - Covered on the schematic by the difference bench; the hand check under mismatch is open
        (R23 below).
    * - ngspice's operating point can land in a false state, with nodes beyond the rails, because
@@ -198,7 +201,7 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - Still open
    * - R15, R22
      - No follower on node A; MN7 (four units of W = 5 um, L = 2 um) sits on node A itself. The
-       gain bench's gain-8 margin, least 55.7 degrees at 17 corners on the schematic.
+       gain bench's gain-8 margin, least 49.7 degrees at 17 corners on the schematic.
      - The sizing script's table of node A's capacitances and |rx(fc)|.
    * - R16
      - Nothing yet.
@@ -211,7 +214,7 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - The common-mode bench.
    * - R19
      - The project row x_loop_margin: the gain bench's Tian probe at MP4's gate, gains 1 and 8,
-       least 51.8 degrees at 17 corners on the schematic.
+       least 52.6 degrees at 17 corners on the schematic.
      - The extracted netlist (plan step 5).
    * - R20
      - Node A rests at 0.73 V (ff_85_3v6_rclow) to 0.90 V (ss_m40_3v0_rchigh) with the inputs at
@@ -221,15 +224,17 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - Nothing yet.
      - The 1 mV injection test and the sizing script's offset terms.
    * - R23
-     - The difference bench at 17 corners on the schematic (least margin 0.455 % against 3 %).
-     - The hand check with ±3σ of tail and mirror imbalance fails at ss_m40_3v0 (6.2 % and
-       6.1 % one at a time, 14.2 % together); doc/cfdda.rst lists it with the two further points
-       tried. The row gain_error_mismatch comes with the Monte Carlo benches.
+     - The difference bench at 17 corners on the schematic (worst 0.428 % against 3 %), and the
+       hand check with ±3σ of tail and mirror imbalance at tt_27_3v3, ss_m40_3v0 and ff_85_3v6:
+       worst 2.28 % with both at +3σ at ss_m40_3v0, after a squarer quad (4/20), a 10/40 mirror
+       and tails of four times the area. The first point read 14.2 % there; doc/cfdda.rst lists
+       the three attempts.
+     - The row gain_error_mismatch (40 Monte Carlo samples) comes with the offset benches.
    * - R24
      - The buffer bench and its row buffer_phase_margin (least 57.1 degrees); every loop bench
        uses the real buffer.
      - The extracted netlist.
    * - R26
-     - The block meets every row that has a bench at 17 corners on the schematic, at 17.8 uA
-       (tt) to 26.7 uA (ff_85_3v6_rclow).
+     - The block meets every row that has a bench at 17 corners on the schematic, at 17.85 uA
+       (tt) to 26.7 uA (ff_85_3v6_rclow), with 49.7 degrees at gain 8 at ss_m40_3v0_rchigh.
      - The gain error under mismatch (R23), the slew branch and the benches still to come.
