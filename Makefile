@@ -35,12 +35,17 @@ check-layout: gds
 	echo "check-layout: $$failed of $$(echo $$cells | wc -w) cells failed"; \
 	[ $$failed -eq 0 ]
 
+# the CFDDA's hand sizing against the kit, checked against ngspice (design/cfdda/sizing.py)
+sizing: $(VENV)/ready
+	$(PY) design/cfdda/sizing.py
+
 # each step prints its wall time, for the CI log; a failing step stops make
 timed = @start=$$(date +%s) && $(1) && echo "wall time $$(( $$(date +%s) - start )) s: $(1)"
 
 test: all
 	$(call timed,$(PY) -m pytest -q)
 	$(call timed,$(MAKE) --no-print-directory check-layout)
+	$(call timed,$(PY) design/cfdda/sizing.py)
 	$(call timed,signoff run signoff/aucor.toml)
 	$(call timed,signoff run signoff/cfdda.toml)
 	@echo "signoff/pending:"
@@ -49,4 +54,4 @@ test: all
 clean:
 	rm -rf build
 
-.PHONY: all gds decks check-layout test clean
+.PHONY: all gds decks check-layout sizing test clean

@@ -1,0 +1,447 @@
+"""CFDDA hand sizing against the kit, and its check against ngspice.
+
+Reads design/cfdda/sizes.toml (the sizes) and signoff/cfdda.limits.toml (the corners).
+At each corner it extracts, from the kit's own models through ngspice, each device geometry's
+threshold VT0, slope factor n, specific current Is (and so k' = Is / (2 n UT^2 W/L)) and
+lambda. With those it computes the bias reference's I0 and, for each listed device, VGS and gm
+at its design current in two ways: the square law, and the EKV interpolation that also holds
+in weak inversion. The operating point of the block in the follower set-up is then read from
+ngspice .op on the schematic at tt_27_3v3, ss_m40_3v0 and ff_85_3v6, device by device.
+
+    python design/cfdda/sizing.py [--corners all|NAME,...] [--no-compare]
+
+Tolerances of the comparison (hand EKV against ngspice): ID within 15 %, VGS within 60 mV,
+gm within 25 %; VDS - VDSAT (ngspice's, of a stack's top device) is printed, not judged.
+The hand I0 counts the body effect of the degenerated device and the channel-length
+modulation of the p-mirror and of the n-unit copy that reads it. A device whose square-law gm differs
+from its EKV gm by more than 25 % is marked "square law off" with its inversion coefficient.
+The script exits non-zero when a figure is past its tolerance, and fails loudly on a missing
+model file, an ngspice error, an unparsed line or a garbled sizes file.
+
+Not yet printed (the issue asks for them): the supply current at every corner clean, with
+the I_SB source widened and at code 7; the offset terms from injected sensitivities; node A's
+capacitances with |rx(fc)|; the X-loop gain at +-200 mV; the tail loss at 1.1 V; node A
+against MP3's VDSAT; the X loop's unity-gain frequency and margin.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+SIZES = os.path.join(ROOT, "design", "cfdda", "sizes.toml")
+LIMITS = os.path.join(ROOT, "signoff", "cfdda.limits.toml")
+NETLIST = os.path.join(ROOT, "design", "cfdda", "cfdda.spice")
+K_B, Q = 1.380649e-23, 1.602176634e-19
+COMPARE_CORNERS = ["tt_27_3v3", "ss_m40_3v0", "ff_85_3v6"]
+TOL = {"id": 0.15, "vgs": 0.060, "gm": 0.25}
+MODEL = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
+# where each listed device is read in the schematic: the instance whose source is the
+# device's source (for a series stack, the bottom one), under the follower's Xdut
+PROBE = {
+    "MP1": "xdut.xfe.xmp1_1", "MP2": "xdut.xfe.xmp2_1", "MP3": "xdut.xfe.xmp3_1",
+    "MP4": "xdut.xfe.xmp4_1", "MN5": "xdut.xfe.xmn5b", "MN6": "xdut.xfe.xmn6b",
+    "MN7": "xdut.xfe.xmn7_1", "MN8": "xdut.xfe.xmn8", "MPTAIL": "xdut.xfe.xuta1.xm2",
+}
+# a series stack's saturation is its top device's: VDS - VDSAT is read there
+PROBE_TOP = {"MN5": "xdut.xfe.xmn5a", "MN6": "xdut.xfe.xmn6a", "MPTAIL": "xdut.xfe.xuta1.xm1"}
+
+
+class SizingError(Exception):
+    pass
+
+
+def load_sizes(path=SIZES):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"sizes file {path} is missing")
+    except tomllib.TOMLDecodeError as err:
+        raise SizingError(f"sizes file {path} is garbled: {err}")
+    try:
+        design = data["design"]
+        for key in ("i0_ua", "vref", "rf_kohm", "k"):
+            float(design[key])
+        bias = data["bias"]
+        float(bias["k_ratio"])
+        for key in ("type", "w", "l"):
+            bias["unit"][key]
+        for key in ("model", "w", "l", "segments"):
+            bias["rb"][key]
+        devices = data["device"]
+        if not devices:
+            raise SizingError(f"sizes file {path} lists no device")
+        for name, dev in devices.items():
+            if dev["type"] not in MODEL:
+                raise SizingError(f"sizes file {path}: {name} has type {dev['type']!r}")
+            for key in ("w", "l", "i0_units"):
+                if not isinstance(dev[key], (int, float)) or isinstance(dev[key], bool) \
+                        or not dev[key] > 0:
+                    raise SizingError(f"sizes file {path}: {name}.{key} = {dev[key]!r}")
+            for key in ("fingers", "series"):
+                if not isinstance(dev[key], int) or isinstance(dev[key], bool) or dev[key] < 1:
+                    raise SizingError(f"sizes file {path}: {name}.{key} = {dev[key]!r}")
+    except KeyError as err:
+        raise SizingError(f"sizes file {path} lacks {err}")
+    except (TypeError, ValueError) as err:
+        raise SizingError(f"sizes file {path} is garbled: {err}")
+    return data
+
+
+def load_corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners = {c["name"]: c for c in data.get("corner", [])}
+    if not corners:
+        raise SizingError(f"{path} lists no corner")
+    return corners
+
+
+def model_header(corner, pdk_root=None):
+    """the kit's combined model files for a corner, each checked to exist"""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    base = os.path.join(pdk_root, "sky130A", "libs.tech", "combined")
+    proc = corner["process"]
+    res = {"low": "low", "high": "high"}.get(corner.get("res", ""), "nom")
+    cap = {"low": "low", "high": "high"}.get(corner.get("cap", ""), "nom")
+    rc = {"nom": "typical"}.get(res, res)
+    cc = {"nom": "typical"}.get(cap, cap)
+    files = [f"continuous/parameters_fet_{proc}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice",
+             "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+             "continuous/models_capacitors.spice", f"corners/{proc}.spice",
+             f"corners/{proc}/specialized_cells.spice", f"rescap/res_{rc}__cap_{cc}.spice",
+             f"rescap/res_{rc}__cap_{cc}__lin.spice"]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in files:
+        path = os.path.join(base, name)
+        if not os.path.isfile(path):
+            raise SizingError(f"model file {path} is missing")
+        lines.append(f".include {path}")
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice(deck, timeout=300):
+    """runs a deck in its own folder; returns stdout; any ngspice error is a failure"""
+    with tempfile.TemporaryDirectory(prefix="sizing-") as folder:
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set ngbehavior=hsa\nset num_threads=1\n")
+        with open(os.path.join(folder, "run.sp"), "w") as handle:
+            handle.write(deck)
+        try:
+            out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                 text=True, timeout=timeout, env=dict(os.environ, HOME=folder))
+        except FileNotFoundError:
+            raise SizingError("ngspice is not on PATH")
+        except subprocess.TimeoutExpired:
+            raise SizingError(f"ngspice took more than {timeout} s")
+        text = out.stdout + out.stderr
+        if out.returncode != 0 or re.search(r"^\s*Error|error:|Simulation interrupted", text,
+                                            re.M | re.I):
+            lines = [l for l in text.splitlines() if re.search(r"error", l, re.I)][:3]
+            raise SizingError("ngspice failed: " + " | ".join(lines or [text[-300:]]))
+        return out.stdout
+
+
+def parse_values(text, names):
+    """'name = number' lines; every name must appear once and parse"""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M | re.I)
+        if len(found) != 1:
+            raise SizingError(f"ngspice output has {len(found)} lines for {name}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SizingError(f"cannot parse {name} = {found[0]!r}")
+        if not math.isfinite(values[name]):
+            raise SizingError(f"{name} = {found[0]} is not finite")
+    return values
+
+
+def parse_table(text, ncols):
+    rows = []
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == ncols and re.match(r"^-?\d", parts[0]):
+            try:
+                rows.append([float(p) for p in parts])
+            except ValueError:
+                raise SizingError(f"unparsed line: {line!r}")
+    if len(rows) < 10:
+        raise SizingError(f"ngspice wrote {len(rows)} rows of data")
+    return rows
+
+
+def ut(corner):
+    return K_B * (corner["temp"] + 273.15) / Q
+
+
+def stack(prefix, dtype, w, l, series, d, g, s, b):
+    nodes = [d] + [f"{prefix}s{i}" for i in range(1, series)] + [s]
+    return "".join(f"X{prefix}{i} {nodes[i]} {g} {nodes[i + 1]} {b} {MODEL[dtype]} w={w} l={l}\n"
+                   for i in range(series))
+
+
+def extract(corner, dtype, w, l, series=1, target=1e-6, span=(3.0, 3.0)):
+    """VT0, n, Is and lambda of one geometry (one finger) at a corner, fitted around the
+    current target (A) that the device carries"""
+    vdd = corner["vdd"]
+    sign = 1 if dtype == "nfet" else -1
+    vds = 1.0 * sign
+    body = "0"
+    deck = ("* extraction\n" + model_header(corner) +
+            f"Vg g 0 0\nVd d 0 {vds}\n" + stack("M", dtype, w, l, series, "d", "g", "0", body) +
+            f".control\ndc Vg 0 {sign * vdd} {sign * 0.005}\n"
+            "let id = abs(i(Vd))\nwrdata sweep.txt id\nprint length(id)\n.endc\n.end\n")
+    deck = deck.replace("wrdata sweep.txt id\nprint length(id)\n", "set width=200\nprint v(g) id\n")
+    out = ngspice(deck)
+    rows = parse_table(out, 4)
+    vg = [abs(r[2]) for r in rows]
+    ids = [r[3] for r in rows]
+    u = ut(corner)
+    slope = 0.0
+    for i in range(1, len(vg)):
+        if ids[i] > 1e-14 and ids[i - 1] > 1e-14 and ids[i] < 1e-7 * w / l / series:
+            slope = max(slope, (math.log(ids[i]) - math.log(ids[i - 1])) / (vg[i] - vg[i - 1]))
+    if slope <= 0:
+        raise SizingError(f"{dtype} {w}/{l}: no subthreshold slope found")
+    n = 1 / (u * slope)
+    # VT0 and Is from the two points of the curve at target/span[0] and target*span[1] (by
+    # default a third of and three times the current that the device carries), with n fixed: (VG2 - VG1)/(n UT) =
+    # F^-1(I2/Is) - F^-1(I1/Is); so the model is exact at those two points
+    def vg_at(target):
+        for i in range(1, len(ids)):
+            if ids[i - 1] < target <= ids[i]:
+                return vg[i - 1] + (vg[i] - vg[i - 1]) * math.log(target / ids[i - 1]) \
+                    / math.log(ids[i] / ids[i - 1])
+        raise SizingError(f"{dtype} {w}/{l}: the sweep never carries {target:.3g} A")
+    i1, i2 = target / span[0], target * span[1]
+    v1, v2 = vg_at(i1), vg_at(i2)
+    want = (v2 - v1) / (n * u)
+    if want <= math.log(i2 / i1):
+        raise SizingError(f"{dtype} {w}/{l}: steeper than weak inversion between "
+                          f"{i1:.3g} and {i2:.3g} A (n = {n:.2f})")
+    lo, hi = 1e-15, 1e-2
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if ekv_finv(i2 / mid) - ekv_finv(i1 / mid) > want:
+            lo = mid
+        else:
+            hi = mid
+    i_spec = math.sqrt(lo * hi)
+    vt0 = v1 - n * u * ekv_finv(i1 / i_spec)
+    # lambda from two drain voltages with the gate 0.3 V above VT0
+    vgl = sign * (vt0 + 0.3)
+    deck2 = ("* lambda\n" + model_header(corner) +
+             f"Vg g 0 {vgl}\nVd d 0 {sign * 1.0}\n" +
+             stack("M", dtype, w, l, series, "d", "g", "0", body) +
+             f".control\nop\nlet i1 = abs(i(Vd))\nalter Vd dc = {sign * 2.0}\nop\n"
+             "let i2 = abs(i(Vd))\nprint op1.i1\nprint i2\n.endc\n.end\n")
+    vals = parse_values(ngspice(deck2), ["op1.i1", "i2"])
+    lam = (vals["i2"] - vals["op1.i1"]) / vals["op1.i1"]
+    ratio = w / (l * series)
+    kprime = i_spec / (2 * n * u * u * ratio)
+    return {"vt0": vt0, "n": n, "is": i_spec, "kprime": kprime, "lambda": lam}
+
+
+def ekv_finv(ic):
+    """the EKV inverse: (VP - VS)/UT for a given inversion coefficient"""
+    return 2 * math.log(math.expm1(math.sqrt(ic)))
+
+
+def hand_device(p, current, corner):
+    """VGS and gm of a device at a current, EKV and square law"""
+    u = ut(corner)
+    ic = current / p["is"]
+    vgs = p["vt0"] + p["n"] * u * ekv_finv(ic)
+    gm = current / (p["n"] * u) / (0.5 + math.sqrt(0.25 + ic))
+    vgs_sq = p["vt0"] + 2 * p["n"] * u * math.sqrt(ic)
+    gm_sq = current / (p["n"] * u * math.sqrt(ic))
+    vdsat = u * (2 * math.sqrt(ic + 0.25) + 3)
+    return {"ic": ic, "vgs": vgs, "gm": gm, "vgs_sq": vgs_sq, "gm_sq": gm_sq, "vdsat": vdsat}
+
+
+def resistor(corner, rb, current=0.5e-6):
+    """the kit resistor's value at a current (its model has a voltage coefficient)"""
+    deck = ("* resistor\n" + model_header(corner) + f"I1 0 a {current}\n" +
+            "".join(f"XR{i} {'a' if i == 0 else f'r{i}'} {'0' if i == rb['segments'] - 1 else f'r{i + 1}'}"
+                    f" 0 {rb['model']} l={rb['l']}\n" for i in range(rb["segments"])) +
+            f".control\nop\nlet r_ohm = v(a)/{current}\nprint r_ohm\n.endc\n.end\n")
+    return parse_values(ngspice(deck), ["r_ohm"])["r_ohm"]
+
+
+def body_factor(corner, dtype, w, l, current):
+    """n_b = 1 + dVGS/dVSB at a current: how much more gate-source voltage a device needs
+    when its source sits 0.1 V above its body"""
+    sign = 1 if dtype == "nfet" else -1
+    # the device as a diode fed by the current, source at 0 and then at 0.1 V above the body
+    deck = ("* body factor\n" + model_header(corner) +
+            f"I1 {'0 d' if sign > 0 else 'd 0'} {current}\nVs s 0 0\n"
+            f"XM d d s 0 {MODEL[dtype]} w={w} l={l}\n"
+            f".control\nop\nlet v1 = v(d) - v(s)\nalter Vs dc = {sign * 0.1}\nop\n"
+            "let v2 = v(d) - v(s)\nprint op1.v1\nprint v2\n.endc\n.end\n")
+    vals = parse_values(ngspice(deck), ["op1.v1", "v2"])
+    return 1 + abs(vals["v2"] - vals["op1.v1"]) / 0.1
+
+
+def hand_i0(corner, sizes):
+    """beta multiplier: MNB1 at I1 with its source on its body, MNB2 (K of them) at I2/K each
+    with its source VR = I2 R above the body, so VR n_b = VGS0(I1) - VGS0(I2/K), VGS0 from the
+    EKV fit with the source on the body and n_b the body factor at I2/K. The p-mirror gives
+    I1 = I2 (1 + lambda_p dV), dV being how much more source-drain voltage MPB2 has than its
+    diode MPB1. The figure returned is what an n-unit copy with its drain at VDD carries,
+    I1 (1 + lambda_n (VDD - VGS(MNB1))), as the ngspice bench reads it."""
+    bias = sizes["bias"]
+    unit = bias["unit"]
+    i_design = sizes["design"]["i0_ua"] * 1e-6
+    kr = bias["k_ratio"]
+    vdd = corner["vdd"]
+    p = extract(corner, unit["type"], unit["w"], unit["l"], target=i_design, span=(kr, 1.0))
+    pp = extract(corner, "pfet", unit["w"], unit["l"], target=i_design)
+    nb = body_factor(corner, unit["type"], unit["w"], unit["l"], i_design / kr)
+    r = resistor(corner, bias["rb"], i_design)
+    u = ut(corner)
+    vgs0 = lambda i: p["vt0"] + p["n"] * u * ekv_finv(i / p["is"])
+    vsgp = lambda i: pp["vt0"] + pp["n"] * u * ekv_finv(i / pp["is"])
+
+    def i1_of(i2):
+        i1 = i2
+        for _ in range(20):
+            i1 = i2 * (1 + pp["lambda"] * ((vdd - vgs0(i1)) - vsgp(i2)))
+        return i1
+
+    f = lambda i2: i2 * r * nb - (vgs0(i1_of(i2)) - vgs0(i2 / kr))
+    lo, hi = 1e-10, 1e-4
+    if f(lo) > 0 or f(hi) < 0:
+        raise SizingError(f"{corner['name']}: the reference equation has no root")
+    for _ in range(100):
+        mid = math.sqrt(lo * hi)
+        if f(mid) > 0:
+            hi = mid
+        else:
+            lo = mid
+    i1 = i1_of(math.sqrt(lo * hi))
+    p["nb"] = nb
+    return i1 * (1 + p["lambda"] * (vdd - vgs0(i1))), r, p
+
+
+def ngspice_i0(corner):
+    deck = ("* I0\n" + model_header(corner) + f".include {NETLIST}\n"
+            "Vdd VDD 0 {vdd}\nVpd PD 0 0\nXB VDD 0 NB PB PD OFF cfdda_bias\n"
+            "XN DN NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\nVN VDD DN 0\n"
+            ".control\nop\nlet i0 = i(VN)\nprint i0\n.endc\n.end\n")
+    return parse_values(ngspice(deck), ["i0"])["i0"]
+
+
+def follower_op(corner, names):
+    """the block as a follower at VREF: each listed device's id, vgs, gm, vds, vdsat"""
+    lines = []
+    wanted = []
+    for name in names:
+        inst = PROBE[name]
+        dtype = "pfet" if name.startswith("MP") else "nfet"
+        for q in ("id", "vgs", "gm", "vds", "vdsat"):
+            key = f"{name}_{q}"
+            where = PROBE_TOP.get(name, inst) if q in ("vds", "vdsat") else inst
+            lines.append(f"let {key} = @m.{where}.m{MODEL[dtype]}[{q}]\nprint {key}\n")
+            wanted.append(key)
+    deck = ("* follower op\n" + model_header(corner) + f".include {NETLIST}\n"
+            "Vdd VDD 0 {vdd}\nVpd PD 0 0\nVin IN 0 0.9\nVref REF 0 0.9\nVt2 T2 0 {vdd}\n"
+            "Vt1 T1 0 0\nVt0 T0 0 0\nXdut VDD 0 IN REF REF X OUT PD T2 T1 T0 cfdda\n"
+            "Rf OUT X 20k\nCL OUT 0 10p\nRL OUT REF 100k\n"
+            ".control\nop\n" + "".join(lines) + ".endc\n.end\n")
+    return parse_values(ngspice(deck), wanted)
+
+
+def compare(hand, sim, tol=TOL):
+    """the failures of one device's hand figures against ngspice's"""
+    fails = []
+    if abs(hand["id"] - sim["id"]) > tol["id"] * abs(sim["id"]):
+        fails.append("id")
+    if abs(hand["vgs"] - sim["vgs"]) > tol["vgs"]:
+        fails.append("vgs")
+    if hand.get("gm") is not None and abs(hand["gm"] - sim["gm"]) > tol["gm"] * abs(sim["gm"]):
+        fails.append("gm")
+    return fails
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corners", default="all")
+    parser.add_argument("--no-compare", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        sizes = load_sizes()
+        corners = load_corners()
+        names = list(corners) if args.corners == "all" else args.corners.split(",")
+        for name in names:
+            if name not in corners:
+                raise SizingError(f"no corner {name} in {LIMITS}")
+        print("I0 of the bias reference, hand (EKV) against ngspice")
+        print(f"{'corner':20} {'R (kOhm)':>9} {'n':>5} {'n_b':>5} {'hand uA':>8} {'ngspice uA':>10} {'error':>7}")
+        worst = 0.0
+        for name in names:
+            c = dict(corners[name], name=name)
+            i0, r, p = hand_i0(c, sizes)
+            sim = ngspice_i0(c)
+            err = (i0 - sim) / sim
+            worst = max(worst, abs(err))
+            print(f"{name:20} {r / 1e3:9.1f} {p['n']:5.2f} {p['nb']:5.2f} {i0 * 1e6:8.3f} {sim * 1e6:10.3f} "
+                  f"{err * 100:+6.1f}%")
+        print(f"worst I0 error {worst * 100:.1f} %")
+        failed = 0
+        if not args.no_compare:
+            devices = sizes["device"]
+            for name in [n for n in COMPARE_CORNERS if n in names] or COMPARE_CORNERS[:1]:
+                c = dict(corners[name], name=name)
+                i0, _, _ = hand_i0(c, sizes)
+                sim = follower_op(c, list(devices))
+                print(f"\noperating point at {name}, hand (EKV, with I0 = {i0 * 1e6:.3f} uA) "
+                      "against ngspice .op")
+                print(f"{'device':7} {'IC':>6} {'ID hand':>8} {'ngspice':>8} {'VGS hand':>8} "
+                      f"{'ngspice':>8} {'gm hand':>8} {'ngspice':>8} {'VDS-VDSAT':>9}  note")
+                for dname, dev in devices.items():
+                    current = dev["i0_units"] * i0 / dev["fingers"]
+                    p = extract(c, dev["type"], dev["w"], dev["l"], dev["series"], current)
+                    h = hand_device(p, current, c)
+                    s = {q: abs(sim[f"{dname}_{q}"]) for q in ("id", "vgs", "gm", "vds", "vdsat")}
+                    hand = {"id": current, "vgs": h["vgs"],
+                            "gm": h["gm"] if dev["series"] == 1 else None}
+                    bad = compare(hand, s)
+                    notes = []
+                    if dev["series"] > 1:
+                        notes.append("stack: gm not compared")
+                    if abs(h["gm_sq"] / h["gm"] - 1) > 0.25:
+                        notes.append(f"square law off (IC = {h['ic']:.2f})")
+                    if bad:
+                        notes.append("PAST TOLERANCE: " + ", ".join(bad))
+                        failed += 1
+                    gm_h = f"{h['gm'] * 1e6:8.2f}" if hand["gm"] is not None else f"{'-':>8}"
+                    print(f"{dname:7} {h['ic']:6.2f} {current * 1e6:8.3f} {s['id'] * 1e6:8.3f} "
+                          f"{h['vgs']:8.3f} {s['vgs']:8.3f} {gm_h} {s['gm'] * 1e6:8.2f} "
+                          f"{s['vds'] - s['vdsat']:9.3f}  {'; '.join(notes)}")
+            print(f"\ntolerances: ID {TOL['id'] * 100:.0f} %, VGS {TOL['vgs'] * 1e3:.0f} mV, "
+                  f"gm {TOL['gm'] * 100:.0f} %; {failed} device figures past them")
+        if worst > 0.10:
+            print(f"FAIL: I0 off by {worst * 100:.1f} % at worst (tolerance 10 %)")
+            return 1
+        if failed:
+            print("FAIL: operating point past tolerance")
+            return 1
+        return 0
+    except SizingError as err:
+        print(f"sizing: {err}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

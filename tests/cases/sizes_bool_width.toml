@@ -1,0 +1,17 @@
+# a sizes file whose MP1 width is a bool, which must be refused
+[design]
+i0_ua = 0.5
+vref = 0.9
+rf_kohm = 20.0
+k = 4
+[bias]
+k_ratio = 8
+unit = { type = "nfet", w = 4.0, l = 4.0 }
+rb = { model = "sky130_fd_pr__res_xhigh_po_0p69", w = 0.69, l = 14.3, segments = 4 }
+[device.MP1]
+type = "pfet"
+w = true
+l = 20.0
+fingers = 2
+series = 1
+i0_units = 2.5

@@ -1,0 +1,3 @@
+# deliberately garbled: a key without a value and an unclosed table
+[design
+i0_ua =

@@ -1,0 +1,112 @@
+"""The CFDDA sizing script: its I0 against ngspice, its comparison's tolerances, and its
+refusals of missing or garbled inputs."""
+import os
+import re
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "design", "cfdda"))
+import sizing  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def corner(name):
+    return dict(sizing.load_corners()[name], name=name)
+
+
+@pytest.mark.parametrize("name", ["tt_27_3v3", "ff_85_3v6_rclow", "ss_m40_3v0_rchigh"])
+def test_i0_from_the_script_is_within_10_percent_of_ngspice(name):
+    c = corner(name)
+    hand, _, _ = sizing.hand_i0(c, sizing.load_sizes())
+    sim = sizing.ngspice_i0(c)
+    assert abs(hand - sim) <= 0.10 * sim, (hand, sim)
+
+
+SIM = {"id": 1.0e-6, "vgs": 1.0, "gm": 10e-6}
+
+
+@pytest.mark.parametrize("key, inside, outside", [
+    ("id", 0.149e-6, 0.151e-6),
+    ("vgs", 0.059, 0.061),
+    ("gm", 2.49e-6, 2.51e-6),
+])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_comparison_fails_just_past_each_tolerance_in_both_senses(key, inside, outside, sense):
+    good = dict(SIM, **{key: SIM[key] + sense * inside})
+    bad = dict(SIM, **{key: SIM[key] + sense * outside})
+    assert sizing.compare(good, SIM) == []
+    assert sizing.compare(bad, SIM) == [key]
+
+
+def test_comparison_skips_gm_only_where_told():
+    hand = dict(SIM, gm=None)
+    assert sizing.compare(hand, dict(SIM, gm=1.0)) == []
+
+
+def test_missing_model_file_fails():
+    with pytest.raises(sizing.SizingError, match="model file .* is missing"):
+        sizing.model_header(corner("tt_27_3v3"), pdk_root="/nonexistent")
+
+
+def test_unparsed_op_line_fails():
+    with pytest.raises(sizing.SizingError, match="cannot parse"):
+        sizing.parse_values("mp1_id = 1.2e-6x\n", ["mp1_id"])
+    with pytest.raises(sizing.SizingError, match="0 lines"):
+        sizing.parse_values("mp2_id = 1.2e-6\n", ["mp1_id"])
+    with pytest.raises(sizing.SizingError, match="not finite"):
+        sizing.parse_values("mp1_id = nan\n", ["mp1_id"])
+
+
+def test_ngspice_error_fails():
+    with pytest.raises(sizing.SizingError, match="ngspice failed"):
+        sizing.ngspice("* broken\nX1 a b nosuchmodel\n.control\nop\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizes_garbled.toml", "garbled"),
+    ("sizes_bool_width.toml", "MP1.w"),
+    ("no_such_sizes.toml", "missing"),
+])
+def test_garbled_or_missing_sizes_file_fails(case, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.load_sizes(os.path.join(CASES, case))
+
+
+def test_sizes_file_lacking_a_key_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    text = open(sizing.SIZES).read().replace("rf_kohm = 20.0", "")
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match="lacks 'rf_kohm'"):
+        sizing.load_sizes(str(path))
+
+
+def instances(text, subckt):
+    body = re.search(rf"^\.subckt {subckt} .*?^\.ends", text, re.M | re.S).group(0)
+    return [l.split() for l in body.splitlines() if l.startswith("X")]
+
+
+def test_the_netlist_carries_the_sizes_file():
+    sizes = sizing.load_sizes()["device"]
+    text = open(sizing.NETLIST).read()
+    fe = instances(text, "cfdda_fe")
+    unit = instances(text, "cfdda_punit")
+
+    def wl(line):
+        return (float(line[-2].split("=")[1]), float(line[-1].split("=")[1]))
+
+    for name in ("MP1", "MP2", "MP3", "MP4", "MN7"):
+        found = [l for l in fe if re.fullmatch(rf"X{name}_\d+", l[0])]
+        dev = sizes[name]
+        assert len(found) == dev["fingers"], name
+        assert all(wl(l) == (dev["w"], dev["l"]) for l in found), name
+    for name in ("MN5", "MN6"):
+        found = [l for l in fe if re.fullmatch(rf"X{name}[AB]", l[0])]
+        dev = sizes[name]
+        assert len(found) == dev["series"] and all(wl(l) == (dev["w"], dev["l"]) for l in found)
+    assert [wl(l) for l in fe if l[0] == "XMN8"] == [(sizes["MN8"]["w"], sizes["MN8"]["l"])]
+    tail = sizes["MPTAIL"]
+    assert len(unit) == tail["series"] and all(wl(l) == (tail["w"], tail["l"]) for l in unit)
+    assert len([l for l in fe if re.fullmatch(r"XUTA\d+", l[0])]) == 10

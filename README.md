@@ -11,8 +11,11 @@ amplifier (CFDDA).
 
 ```
 make          # builds the library's test cells under build/gds and writes the bench decks
-make test     # unit tests, aucor check on every test cell, then the sign-off of the library and of the CFDDA
+make test     # unit tests, aucor check on every test cell, the CFDDA's sizing check, then the sign-off of the library and of the CFDDA
 ```
+
+`make sizing` runs design/cfdda/sizing.py alone: the CFDDA's hand sizing with parameters it
+extracts from the kit at every corner, checked against ngspice (doc/cfdda.rst).
 
 `python -m aucor check GDS --intent FILE` checks a cell's end dummies, guard rings and common
 centroids against a matching intent written by hand, which doc/library.rst describes.
@@ -58,8 +61,9 @@ cells/library.py, with the three planted layout faults (a pair's end dummy delet
 beside a mirror's diode deleted, a guard ring cut) each caught by `make check-layout`. The CFDDA exists as a transistor schematic of kit devices,
 design/cfdda/cfdda.spice, typed by hand. On that schematic the follower, gain, difference and
 buffer benches hold the rows quiescent_current, follower_bandwidth, phase_margin, gain_error,
-gain_phase_margin and the project's rows x_loop_margin and buffer_phase_margin at all 17 corners
+gain_phase_margin and the project's rows x_loop_margin and buffer_phase_margin at all 17 corners, and tail_loss at ss_m40_3v0
 (doc/cfdda.rst). The block is not laid out, and its offset, swing, power-down, trim and step
-benches, its slew-enhancement branch and its sizing script are not written yet, so
+benches and its slew-enhancement branch are not written yet, and the sizing script prints only
+part of what it must, so
 `signoff run signoff/cfdda.toml` ends SIGNOFF OPEN, with every row, cell and fault of its
 specification that is not built or not met on signoff/pending. The MIM capacitor and the xhigh_po resistor are not drawn yet.
