@@ -156,7 +156,7 @@ the runs.
        for the plan's aim of 27 uA at every corner. Each class-AB stack of the buffer now carries
        I_SB/2 through half-width devices, which gives back 2.0 uA at tt (3.0 uA at
        ff_85_3v6_rclow) with the output pair's standby current unchanged.
-     - The block draws 17.8 uA at tt_27_3v3 and 26.7 uA at ff_85_3v6_rclow at code 4 on the
+     - The block draws 18.2 uA at tt_27_3v3 and 27.0 uA at ff_85_3v6_rclow at code 4 on the
        schematic, without the slew-enhancement branch and the OK detector, which are still to
        come; code 7 and the widened I_SB source are not yet run. A reference with a smaller
        spread stays one of the plan's levers.
@@ -176,7 +176,7 @@ the runs.
        (0.12 to 0.46 % at 17 corners). The mirror now in the schematic is again 10/40 (two 10/20
        in series) for R23, with CN from a W = 0.7 um, L = 20 um diode: its drains rest at 0.27 to
        0.32 V at ss_m40_3v0 and 0.46 to 0.50 V at ff_85_3v6 over the sweep, and the gain error
-       reads 0.17 to 0.43 % at 17 corners; its VDSAT at that point was not printed.
+       reads 0.18 to 0.53 % at 17 corners; its VDSAT at that point was not printed.
      - Covered on the schematic by the difference bench; the hand check under mismatch is open
        (R23 below).
    * - ngspice's operating point can land in a false state, with nodes beyond the rails, because
@@ -201,7 +201,7 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - Still open
    * - R15, R22
      - No follower on node A; MN7 (four units of W = 5 um, L = 2 um) sits on node A itself. The
-       gain bench's gain-8 margin, least 49.7 degrees at 17 corners on the schematic.
+       gain bench's gain-8 margin, least 51.0 degrees at 17 corners on the schematic.
      - The sizing script's table of node A's capacitances and |rx(fc)|.
    * - R16
      - Nothing yet.
@@ -214,7 +214,7 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - The common-mode bench.
    * - R19
      - The project row x_loop_margin: the gain bench's Tian probe at MP4's gate, gains 1 and 8,
-       least 52.6 degrees at 17 corners on the schematic.
+       least 52.0 degrees at 17 corners on the schematic.
      - The extracted netlist (plan step 5).
    * - R20
      - Node A rests at 0.73 V (ff_85_3v6_rclow) to 0.90 V (ss_m40_3v0_rchigh) with the inputs at
@@ -224,10 +224,10 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - Nothing yet.
      - The 1 mV injection test and the sizing script's offset terms.
    * - R23
-     - The difference bench at 17 corners on the schematic (worst 0.428 % against 3 %), and the
+     - The difference bench at 17 corners on the schematic (worst 0.531 % against 3 %), and the
        hand check with ±3σ of tail and mirror imbalance at tt_27_3v3, ss_m40_3v0 and ff_85_3v6:
-       worst 2.28 % with both at +3σ at ss_m40_3v0, after a squarer quad (4/20), a 10/40 mirror
-       and tails of four times the area. The first point read 14.2 % there; doc/cfdda.rst lists
+       worst 1.68 % with both at -3σ at ss_m40_3v0, after a squarer quad (4/20), a 10/40 mirror,
+       tails of four times the area and a lower CPT. The first point read 14.2 % there; doc/cfdda.rst lists
        the three attempts.
      - The row gain_error_mismatch (40 Monte Carlo samples) comes with the offset benches.
    * - R24
@@ -235,6 +235,6 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        uses the real buffer.
      - The extracted netlist.
    * - R26
-     - The block meets every row that has a bench at 17 corners on the schematic, at 17.85 uA
-       (tt) to 26.7 uA (ff_85_3v6_rclow), with 49.7 degrees at gain 8 at ss_m40_3v0_rchigh.
+     - The block meets every row that has a bench at 17 corners on the schematic, at 18.2 uA
+       (tt) to 27.0 uA (ff_85_3v6_rclow), with 51.0 degrees at gain 8 at ss_m40_3v0_rchigh.
      - The gain error under mismatch (R23), the slew branch and the benches still to come.
