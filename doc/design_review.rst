@@ -156,9 +156,8 @@ the runs.
        for the plan's aim of 27 uA at every corner. Each class-AB stack of the buffer now carries
        I_SB/2 through half-width devices, which gives back 2.0 uA at tt (3.0 uA at
        ff_85_3v6_rclow) with the output pair's standby current unchanged.
-     - The block draws 18.2 uA at tt_27_3v3 and 27.0 uA at ff_85_3v6_rclow at code 4 on the
-       schematic, without the slew-enhancement branch and the OK detector, which are still to
-       come; code 7 and the widened I_SB source are not yet run. A reference with a smaller
+     - The block draws 18.3 uA at tt_27_3v3 and 27.2 uA at ff_85_3v6_rclow at code 4 on the
+       schematic, without the OK detector, which is still to come; code 7 and the widened I_SB source are not yet run. A reference with a smaller
        spread stays one of the plan's levers.
    * - The buffer's xhigh_po nulling resistors made ngspice's operating point fail (an overflow
        in the resistor model's voltage coefficient) in 6 of 17 runs of the difference bench and
@@ -201,20 +200,26 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - Still open
    * - R15, R22
      - No follower on node A; MN7 (four units of W = 5 um, L = 2 um) sits on node A itself. The
-       gain bench's gain-8 margin, least 51.0 degrees at 17 corners on the schematic.
+       gain bench's gain-8 margin, least 48.7 degrees at 17 corners on the schematic, with the
+       slew branch's half unit on node A.
      - The sizing script's table of node A's capacitances and |rx(fc)|.
    * - R16
      - Nothing yet.
      - The powerdown bench (plan step 4).
    * - R17, R25
-     - Nothing yet.
-     - The slew-enhancement branch and the step bench.
+     - The proportional slew-enhancement branch and the step bench: rising slew 1.04 of its hand
+       value (row slew_vs_hand), no toggling, and under 1.3 mV of ripple on ramps up to twice the
+       threshold at 17 corners.
+     - Ripple at three times the threshold, 5.7 to 11.9 mV against 2 mV (row slew_branch_ripple,
+       pending), the falling edge slower than the rising one at ff_85_3v6_rclow (row
+       falling_edge_faster, pending), and the branch's largest current, I0/2 (0.19 uA at
+       ss_m40_3v0) against the plan's 0.75 uA. Three gains tried; doc/cfdda.rst, section Slew.
    * - R18
      - Nothing yet.
      - The common-mode bench.
    * - R19
      - The project row x_loop_margin: the gain bench's Tian probe at MP4's gate, gains 1 and 8,
-       least 52.0 degrees at 17 corners on the schematic.
+       least 55.4 degrees at 17 corners on the schematic.
      - The extracted netlist (plan step 5).
    * - R20
      - Node A rests at 0.73 V (ff_85_3v6_rclow) to 0.90 V (ss_m40_3v0_rchigh) with the inputs at
@@ -235,6 +240,7 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        uses the real buffer.
      - The extracted netlist.
    * - R26
-     - The block meets every row that has a bench at 17 corners on the schematic, at 18.2 uA
-       (tt) to 27.0 uA (ff_85_3v6_rclow), with 51.0 degrees at gain 8 at ss_m40_3v0_rchigh.
+     - The block meets every row that has a bench at 17 corners on the schematic, at 18.3 uA
+       (tt) to 27.2 uA (ff_85_3v6_rclow), with 48.7 degrees at gain 8 at ss_m40_3v0_rchigh,
+       except the slew rows above.
      - The gain error under mismatch (R23), the slew branch and the benches still to come.
