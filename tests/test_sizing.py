@@ -110,3 +110,17 @@ def test_the_netlist_carries_the_sizes_file():
     tail = sizes["MPTAIL"]
     assert len(unit) == tail["series"] and all(wl(l) == (tail["w"], tail["l"]) for l in unit)
     assert len([l for l in fe if re.fullmatch(r"XUTA\d+", l[0])]) == 10
+
+
+def test_ekv_inverse_is_continuous_where_it_switches_to_its_strong_form():
+    below, above = sizing.ekv_finv(29.999 ** 2), sizing.ekv_finv(30.001 ** 2)
+    assert abs(above - below) < 0.01
+    assert sizing.ekv_finv(1e10) == pytest.approx(2e5)
+    # weak inversion: ln(IC), here within sqrt(IC) = 1e-3 of it
+    assert sizing.ekv_finv(1e-6) == pytest.approx(2 * __import__("math").log(1e-3), abs=2e-3)
+
+
+def test_log_bisect_finds_a_root_and_refuses_a_bracket_without_one():
+    assert sizing.log_bisect(lambda x: x - 3e-7, 1e-10, 1e-4) == pytest.approx(3e-7, rel=1e-9)
+    with pytest.raises(sizing.SizingError, match="no root"):
+        sizing.log_bisect(lambda x: x + 1, 1e-10, 1e-4)

@@ -230,14 +230,8 @@ def extract(corner, dtype, w, l, series=1, target=1e-6, span=(3.0, 3.0)):
     if want <= math.log(i2 / i1):
         raise SizingError(f"{dtype} {w}/{l}: steeper than weak inversion between "
                           f"{i1:.3g} and {i2:.3g} A (n = {n:.2f})")
-    lo, hi = 1e-15, 1e-2
-    for _ in range(200):
-        mid = math.sqrt(lo * hi)
-        if ekv_finv(i2 / mid) - ekv_finv(i1 / mid) > want:
-            lo = mid
-        else:
-            hi = mid
-    i_spec = math.sqrt(lo * hi)
+    # the difference falls as Is rises, so the function below rises through its root
+    i_spec = log_bisect(lambda x: want - (ekv_finv(i2 / x) - ekv_finv(i1 / x)), 1e-15, 1e-2)
     vt0 = v1 - n * u * ekv_finv(i1 / i_spec)
     # lambda from two drain voltages with the gate 0.3 V above VT0
     vgl = sign * (vt0 + 0.3)
@@ -253,9 +247,26 @@ def extract(corner, dtype, w, l, series=1, target=1e-6, span=(3.0, 3.0)):
     return {"vt0": vt0, "n": n, "is": i_spec, "kprime": kprime, "lambda": lam}
 
 
+def log_bisect(fn, lo, hi, steps=200):
+    """the root of fn between lo and hi, halving on a log scale; fn(lo) and fn(hi) must differ
+    in sign, with fn rising"""
+    if fn(lo) > 0 or fn(hi) < 0:
+        raise SizingError(f"no root between {lo:.3g} and {hi:.3g}")
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        if fn(mid) > 0:
+            hi = mid
+        else:
+            lo = mid
+    return math.sqrt(lo * hi)
+
+
 def ekv_finv(ic):
     """the EKV inverse: (VP - VS)/UT for a given inversion coefficient"""
-    return 2 * math.log(math.expm1(math.sqrt(ic)))
+    x = math.sqrt(ic)
+    if x > 30:  # 2 ln(e^x - 1) = 2 x - 2 ln(1/(1 - e^-x)), within 1e-26 of 2 x here
+        return 2 * x
+    return 2 * math.log(math.expm1(x))
 
 
 def hand_device(p, current, corner):
@@ -320,16 +331,11 @@ def hand_i0(corner, sizes):
         return i1
 
     f = lambda i2: i2 * r * nb - (vgs0(i1_of(i2)) - vgs0(i2 / kr))
-    lo, hi = 1e-10, 1e-4
-    if f(lo) > 0 or f(hi) < 0:
+    try:
+        i2 = log_bisect(f, 1e-10, 1e-4, steps=100)
+    except SizingError:
         raise SizingError(f"{corner['name']}: the reference equation has no root")
-    for _ in range(100):
-        mid = math.sqrt(lo * hi)
-        if f(mid) > 0:
-            hi = mid
-        else:
-            lo = mid
-    i1 = i1_of(math.sqrt(lo * hi))
+    i1 = i1_of(i2)
     p["nb"] = nb
     return i1 * (1 + p["lambda"] * (vdd - vgs0(i1))), r, p
 
