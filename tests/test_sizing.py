@@ -124,3 +124,21 @@ def test_log_bisect_finds_a_root_and_refuses_a_bracket_without_one():
     assert sizing.log_bisect(lambda x: x - 3e-7, 1e-10, 1e-4) == pytest.approx(3e-7, rel=1e-9)
     with pytest.raises(sizing.SizingError, match="no root"):
         sizing.log_bisect(lambda x: x + 1, 1e-10, 1e-4)
+
+
+def test_supply_budget_counts_the_trim_code_and_the_widened_source():
+    sizes = sizing.load_sizes()
+    i0 = 0.5e-6
+    clean = sizing.supply_hand(sizes, i0)
+    # code 4: I_SB = 4 I0 = 2 uA; the stacks draw I_SB and the output pair I_SB
+    assert clean == pytest.approx(36.25 * i0)
+    assert sizing.supply_hand(sizes, i0, code=7) - clean == pytest.approx(2 * 1.5 * i0)
+    assert sizing.supply_hand(sizes, i0, widen=4) - clean == pytest.approx(3 * 2 * 4 * i0)
+
+
+def test_supply_current_from_the_budget_is_within_10_percent_of_ngspice_at_tt():
+    c = corner("tt_27_3v3")
+    sizes = sizing.load_sizes()
+    hand = sizing.supply_hand(sizes, sizing.hand_i0(c, sizes)[0])
+    sim = sizing.ngspice_iq(c)
+    assert abs(hand - sim) <= 0.10 * sim, (hand, sim)

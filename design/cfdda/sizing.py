@@ -18,8 +18,11 @@ from its EKV gm by more than 25 % is marked "square law off" with its inversion 
 The script exits non-zero when a figure is past its tolerance, and fails loudly on a missing
 model file, an ngspice error, an unparsed line or a garbled sizes file.
 
-Not yet printed (the issue asks for them): the supply current at every corner clean, with
-the I_SB source widened and at code 7; the offset terms from injected sensitivities; node A's
+It also prints the supply current at rest at every corner from the budget in sizes.toml and the
+hand I0: clean at code 4, with the I_SB unit sources widened fourfold, and at code 7, beside
+ngspice's current for the block as a follower at code 4 (judged within 10 %).
+
+Not yet printed (the issue asks for them): the offset terms from injected sensitivities; node A's
 capacitances with |rx(fc)|; the X-loop gain at +-200 mV; the tail loss at 1.1 V; node A
 against MP3's VDSAT; the X loop's unity-gain frequency and margin.
 """
@@ -67,6 +70,9 @@ def load_sizes(path=SIZES):
         design = data["design"]
         for key in ("i0_ua", "vref", "rf_kohm", "k"):
             float(design[key])
+        for key in ("bias", "front_end", "buffer_tails", "buffer_biases", "buffer_floating",
+                    "output_per_isb"):
+            float(data["supply"][key])
         bias = data["bias"]
         float(bias["k_ratio"])
         for key in ("type", "w", "l"):
@@ -368,6 +374,24 @@ def follower_op(corner, names):
     return parse_values(ngspice(deck), wanted)
 
 
+def supply_hand(sizes, i0, code=4, widen=1.0):
+    """the block's supply current at rest from the budget, in A"""
+    sup = sizes["supply"]
+    isb = (2 + code / 2) * widen
+    units = (sup["bias"] + sup["front_end"] + sup["buffer_tails"] + sup["buffer_biases"]
+             + sup["buffer_floating"] + isb * (1 + sup["output_per_isb"]))
+    return units * i0
+
+
+def ngspice_iq(corner):
+    deck = ("* iq\n" + model_header(corner) + f".include {NETLIST}\n"
+            "Vdd VDD 0 {vdd}\nVpd PD 0 0\nVin IN 0 0.9\nVref REF 0 0.9\nVt2 T2 0 {vdd}\n"
+            "Vt1 T1 0 0\nVt0 T0 0 0\nXdut VDD 0 IN REF REF X OUT PD T2 T1 T0 cfdda\n"
+            "Rf OUT X 20k\nCL OUT 0 10p\nRL OUT REF 100k\n"
+            ".control\nop\nlet iq = -i(Vdd)\nprint iq\n.endc\n.end\n")
+    return parse_values(ngspice(deck), ["iq"])["iq"]
+
+
 def compare(hand, sim, tol=TOL):
     """the failures of one device's hand figures against ngspice's"""
     fails = []
@@ -395,21 +419,37 @@ def main(argv=None):
         print("I0 of the bias reference, hand (EKV) against ngspice")
         print(f"{'corner':20} {'R (kOhm)':>9} {'n':>5} {'n_b':>5} {'hand uA':>8} {'ngspice uA':>10} {'error':>7}")
         worst = 0.0
+        i0_of = {}
         for name in names:
             c = dict(corners[name], name=name)
             i0, r, p = hand_i0(c, sizes)
+            i0_of[name] = i0
             sim = ngspice_i0(c)
             err = (i0 - sim) / sim
             worst = max(worst, abs(err))
             print(f"{name:20} {r / 1e3:9.1f} {p['n']:5.2f} {p['nb']:5.2f} {i0 * 1e6:8.3f} {sim * 1e6:10.3f} "
                   f"{err * 100:+6.1f}%")
         print(f"worst I0 error {worst * 100:.1f} %")
+        print("\nsupply current at rest (uA), hand from the budget against ngspice at code 4")
+        print(f"{'corner':20} {'clean':>7} {'x4 I_SB':>8} {'code 7':>7} {'ngspice':>8} {'error':>7}")
+        worst_iq = 0.0
+        for name in names:
+            c = dict(corners[name], name=name)
+            i0 = i0_of[name]
+            clean, wide, code7 = (supply_hand(sizes, i0), supply_hand(sizes, i0, widen=4),
+                                  supply_hand(sizes, i0, code=7))
+            sim = ngspice_iq(c)
+            err = (clean - sim) / sim
+            worst_iq = max(worst_iq, abs(err))
+            print(f"{name:20} {clean * 1e6:7.2f} {wide * 1e6:8.2f} {code7 * 1e6:7.2f} "
+                  f"{sim * 1e6:8.2f} {err * 100:+6.1f}%")
+        print(f"worst supply-current error {worst_iq * 100:.1f} %")
         failed = 0
         if not args.no_compare:
             devices = sizes["device"]
             for name in [n for n in COMPARE_CORNERS if n in names] or COMPARE_CORNERS[:1]:
                 c = dict(corners[name], name=name)
-                i0, _, _ = hand_i0(c, sizes)
+                i0 = i0_of.get(name) or hand_i0(c, sizes)[0]
                 sim = follower_op(c, list(devices))
                 print(f"\noperating point at {name}, hand (EKV, with I0 = {i0 * 1e6:.3f} uA) "
                       "against ngspice .op")
@@ -439,6 +479,9 @@ def main(argv=None):
                   f"gm {TOL['gm'] * 100:.0f} %; {failed} device figures past them")
         if worst > 0.10:
             print(f"FAIL: I0 off by {worst * 100:.1f} % at worst (tolerance 10 %)")
+            return 1
+        if worst_iq > 0.10:
+            print(f"FAIL: supply current off by {worst_iq * 100:.1f} % at worst (tolerance 10 %)")
             return 1
         if failed:
             print("FAIL: operating point past tolerance")

@@ -15,3 +15,10 @@ l = 20.0
 fingers = 2
 series = 1
 i0_units = 2.5
+[supply]
+bias = 2.0
+front_end = 18.25
+buffer_tails = 4.0
+buffer_biases = 2.0
+buffer_floating = 2.0
+output_per_isb = 1.0
