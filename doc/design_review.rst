@@ -175,7 +175,8 @@ the runs.
        (0.12 to 0.46 % at 17 corners). The mirror now in the schematic is again 10/40 (two 10/20
        in series) for R23, with CN from a W = 0.7 um, L = 20 um diode: its drains rest at 0.27 to
        0.32 V at ss_m40_3v0 and 0.46 to 0.50 V at ff_85_3v6 over the sweep, and the gain error
-       reads 0.18 to 0.53 % at 17 corners; its VDSAT at that point was not printed.
+       reads 0.18 to 0.53 % at 17 corners; the sizing script reads the upper device of each 0.09 to
+       0.13 V above its VDSAT at tt_27_3v3, ss_m40_3v0 and ff_85_3v6.
      - Covered on the schematic by the difference bench; the hand check under mismatch is open
        (R23 below).
    * - ngspice's operating point can land in a false state, with nodes beyond the rails, because
