@@ -36,7 +36,7 @@ The architecture plan was reviewed once, before design work began, by three revi
      - medium
      - The offset budget took half of the mirror term (2·(gm_n/gm_p)·σ(ΔVT)) and half of the tail term (ΔI_T over the gm of one device), and left out the X-stage copies, which reach the output through Rf. Corrected, 3σ plus systematic offset came to 12.8 to 13.7 mV against 15 mV, so a 40-sample fixed-seed run would pass or fail by chance. Halving both W and L of MP1 would not break the row either.
      - Quad W = L = 14 um, tails W = L = 20 um, mirror WL = 400 um², and X-stage copies built from unit fingers in common-centroid arrays, with all terms in the budget. The shrink fault halves W of MP1 and keeps L.
-     - A sizing unit test that puts 1 mV in series with each gate and compares the output with the hand coefficient. Not built yet, step 3 (CFDDA sizing and schematic, every bench on the schematic). ``make mc500`` at tt and ss_m40_3v0, compared with the 40-sample figure and the σ from the script. Not built yet, step 6 (Views, the 500-sample run and the corner-crossing study).
+     - Covered in part: tests/test_sizing.py puts 1 mV in series with the gates of each quad device, each mirror device, each tail and each X-stage copy and holds the follower's output shift to the sizing script's hand coefficient within 35 % (they agree within 12 % at tt_27_3v3; the mirror's coefficient is 2·gm_n/gm_p, as this row says). The script's budget from the injected terms reads σ = 3.31 mV, 3σ = 9.9 mV at tt_27_3v3 without the buffer, the bias and systematic offset. ``make mc500`` at tt and ss_m40_3v0, compared with the 40-sample figure and the σ from the script. Not built yet, step 6 (Views, the 500-sample run and the corner-crossing study).
    * - R6
      - medium
      - With only PD and TRIM[2:0], the Verilog controller could not order power-up (reference first, then output stage). The output pair left its rails while I0 was still zero, and a running trim change from 3 to 4 could pass through 0 or 7 when the bits skew.
@@ -227,8 +227,9 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        VREF on the development bench; MP3's own margin was not printed.
      - The sizing script's margin print with IN3 at 0.7 V, and the common-mode bench.
    * - R21
-     - Nothing yet.
-     - The 1 mV injection test and the sizing script's offset terms.
+     - The sizing script's offset terms use the sensitivities found by injecting 1 mV at each
+       gate: the mirror's reads 2.63 a device at tt_27_3v3, against 2.72 from 2·gm_n/gm_p.
+     - The offset Monte Carlo (the offset bench comes with the second half of step 3).
    * - R23
      - The difference bench at 17 corners on the schematic (worst 0.531 % against 3 %), and the
        hand check with ±3σ of tail and mirror imbalance at tt_27_3v3, ss_m40_3v0 and ff_85_3v6:

@@ -142,3 +142,26 @@ def test_supply_current_from_the_budget_is_within_10_percent_of_ngspice_at_tt():
     hand = sizing.supply_hand(sizes, sizing.hand_i0(c, sizes)[0])
     sim = sizing.ngspice_iq(c)
     assert abs(hand - sim) <= 0.10 * sim, (hand, sim)
+
+
+def test_hand_offset_coefficients_match_1_mv_injected_at_each_gate():
+    """1 mV in series with each group's gates (quad, mirror, tails, X-stage copies) moves the
+    follower's output by the script's hand coefficient, within 35 %: a factor of 2 fails"""
+    c = corner("tt_27_3v3")
+    sizes = sizing.load_sizes()
+    i0 = sizing.hand_i0(c, sizes)[0]
+    hand = sizing.offset_hand(c, sizes, i0)
+    injected = sizing.offset_sensitivities(c)
+    assert set(hand) == set(injected) == {g[0] for g in sizing.OFFSET_GROUPS}
+    for name in hand:
+        ratio = abs(injected[name]) / hand[name]
+        assert 0.65 < ratio < 1.35, (name, hand[name], injected[name])
+
+
+def test_injection_needs_exactly_one_gate_net():
+    text = open(sizing.NETLIST).read()
+    assert "VINJ D2_INJ D2 0.001" in sizing.inject(text, r"XMN6[AB]", 0.001)
+    with pytest.raises(sizing.SizingError, match="0 gate nets"):
+        sizing.inject(text, r"XNOSUCH\d+", 0.001)
+    with pytest.raises(sizing.SizingError, match="2 gate nets"):
+        sizing.inject(text, r"XMP[12]_\d+", 0.001)

@@ -22,7 +22,12 @@ It also prints the supply current at rest at every corner from the budget in siz
 hand I0: clean at code 4, with the I_SB unit sources widened fourfold, and at code 7, beside
 ngspice's current for the block as a follower at code 4 (judged within 10 %).
 
-Not yet printed (the issue asks for them): the offset terms from injected sensitivities; node A's
+It prints each offset term at tt_27_3v3: the input-referred shift of the follower's output for
+1 mV put in series with each device's gate (the injected sensitivity, as design review R21
+asks), beside the hand coefficient, times that device's sigma(VT) = A_VT/sqrt(W L) with the
+plan's A_VT (12 mV um for the pfet, 8.2 mV um for the nfet), and their root sum of squares.
+
+Not yet printed (the issue asks for them): node A's
 capacitances with |rx(fc)|; the X-loop gain at +-200 mV; the tail loss at 1.1 V; node A
 against MP3's VDSAT; the X loop's unity-gain frequency and margin.
 """
@@ -392,6 +397,89 @@ def ngspice_iq(corner):
     return parse_values(ngspice(deck), ["iq"])["iq"]
 
 
+A_VT = {"pfet": 12e-3, "nfet": 8.2e-3}   # V um, the plan's mismatch coefficients
+# offset groups: name, instance pattern in cfdda_fe, type, gate area (um^2)
+OFFSET_GROUPS = [
+    ("MP1", r"XMP1_\d+", "pfet", 160.0), ("MP2", r"XMP2_\d+", "pfet", 160.0),
+    ("MP3", r"XMP3_\d+", "pfet", 160.0), ("MP4", r"XMP4_\d+", "pfet", 160.0),
+    ("MN5", r"XMN5[AB]", "nfet", 400.0), ("MN6", r"XMN6[AB]", "nfet", 400.0),
+    ("tail A", r"XUTA\d+", "pfet", 1600.0), ("tail B", r"XUTB\d+", "pfet", 1600.0),
+    ("MN7", r"XMN7_\d+", "nfet", 40.0), ("MN8", r"XMN8", "nfet", 10.0),
+    ("MP12", r"XU12_\d+", "pfet", 1280.0), ("MP13", r"XU13_\d+", "pfet", 320.0),
+]
+
+
+def inject(text, pattern, dv):
+    """the netlist with dv in series with the gates of cfdda_fe's instances matching pattern"""
+    head, sep, rest = text.partition(".subckt cfdda_fe ")
+    body, sep2, tail = rest.partition(".ends cfdda_fe")
+    if not sep or not sep2:
+        raise SizingError("no cfdda_fe subcircuit in the netlist")
+    lines, gates = [], set()
+    for line in body.split("\n"):
+        parts = line.split()
+        if parts and re.fullmatch(pattern, parts[0]):
+            gates.add(parts[2])
+            parts[2] = parts[2] + "_INJ"
+            line = " ".join(parts)
+        lines.append(line)
+    if len(gates) != 1:
+        raise SizingError(f"{pattern}: {len(gates)} gate nets in cfdda_fe, not one")
+    gate = gates.pop()
+    lines.insert(len(lines) - 1, f"VINJ {gate}_INJ {gate} {dv}")
+    return head + sep + "\n".join(lines) + sep2 + tail
+
+
+def follower_out(corner, netlist_text):
+    with tempfile.TemporaryDirectory(prefix="sizing-net-") as folder:
+        path = os.path.join(folder, "cfdda.spice")
+        with open(path, "w") as handle:
+            handle.write(netlist_text)
+        deck = ("* follower out\n" + model_header(corner) + f".include {path}\n"
+                "Vdd VDD 0 {vdd}\nVpd PD 0 0\nVin IN 0 0.9\nVref REF 0 0.9\n"
+                "Vt2 T2 0 {vdd}\nVt1 T1 0 0\nVt0 T0 0 0\n"
+                "Xdut VDD 0 IN REF REF X OUT PD T2 T1 T0 cfdda\n"
+                "Rf OUT X 20k\nCL OUT 0 10p\nRL OUT REF 100k\n"
+                ".control\nop\nlet vout = v(OUT)\nprint vout\n.endc\n.end\n")
+        return parse_values(ngspice(deck), ["vout"])["vout"]
+
+
+def offset_sensitivities(corner, dv=1e-3):
+    """each group's input-referred output shift per volt on its gates (the follower)"""
+    with open(NETLIST) as handle:
+        text = handle.read()
+    base = follower_out(corner, text)
+    return {name: (follower_out(corner, inject(text, pat, dv)) - base) / dv
+            for name, pat, _, _ in OFFSET_GROUPS}
+
+
+def offset_hand(corner, sizes, i0):
+    """hand coefficients: quad devices 1; the mirror 2 gm_n/gm_p (its error current moves
+    between MP3 and MP4, which share a tail); a tail gm_tail/gm_p (all of it lands in MP4, as
+    I(MP4) = I(MP1) + I_TB - I_TA); the X stage's copies Rf k gm8 (MN7, MN8) and Rf k gm13
+    (MP12, MP13)"""
+    dev = sizes["device"]
+    u = ut(corner)
+
+    def gm(name, count=1):
+        d = dev[name]
+        current = d["i0_units"] * i0 / d["fingers"]
+        p = extract(corner, d["type"], d["w"], d["l"], d["series"], current)
+        ic = current / p["is"]
+        return count * d["fingers"] * current / (p["n"] * u) / (0.5 + math.sqrt(0.25 + ic))
+
+    gm_p = gm("MP1")
+    gm_n = gm("MN5")
+    gm_tail = gm("MPTAIL", count=10)
+    gm8 = gm("MN8")
+    gm13 = gm("MPTAIL", count=2)
+    rfk = sizes["design"]["rf_kohm"] * 1e3 * sizes["design"]["k"]
+    coeff = {"MP1": 1.0, "MP2": 1.0, "MP3": 1.0, "MP4": 1.0, "MN5": 2 * gm_n / gm_p,
+             "MN6": 2 * gm_n / gm_p, "tail A": gm_tail / gm_p, "tail B": gm_tail / gm_p,
+             "MN7": rfk * gm8, "MN8": rfk * gm8, "MP12": rfk * gm13, "MP13": rfk * gm13}
+    return coeff
+
+
 def compare(hand, sim, tol=TOL):
     """the failures of one device's hand figures against ngspice's"""
     fails = []
@@ -444,6 +532,21 @@ def main(argv=None):
             print(f"{name:20} {clean * 1e6:7.2f} {wide * 1e6:8.2f} {code7 * 1e6:7.2f} "
                   f"{sim * 1e6:8.2f} {err * 100:+6.1f}%")
         print(f"worst supply-current error {worst_iq * 100:.1f} %")
+        if not args.no_compare:
+            c = dict(corners["tt_27_3v3"], name="tt_27_3v3")
+            i0 = i0_of.get("tt_27_3v3") or hand_i0(c, sizes)[0]
+            inj = offset_sensitivities(c)
+            hand = offset_hand(c, sizes, i0)
+            print("\noffset terms at tt_27_3v3: output shift per 1 mV on each device's gate")
+            print(f"{'device':8} {'hand':>6} {'injected':>9} {'sigma VT mV':>11} {'sigma out mV':>12}")
+            total = 0.0
+            for name, _, dtype, area in OFFSET_GROUPS:
+                svt = A_VT[dtype] / math.sqrt(area) * 1e3
+                term = abs(inj[name]) * svt
+                total += term * term
+                print(f"{name:8} {hand[name]:6.3f} {abs(inj[name]):9.3f} {svt:11.3f} {term:12.3f}")
+            print(f"total sigma {math.sqrt(total):.2f} mV, 3 sigma {3 * math.sqrt(total):.2f} mV "
+                  "(the buffer and the bias not counted)")
         failed = 0
         if not args.no_compare:
             devices = sizes["device"]
