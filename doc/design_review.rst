@@ -209,12 +209,12 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - The powerdown bench (plan step 4).
    * - R17, R25
      - The proportional slew-enhancement branch and the step bench: rising slew 1.04 of its hand
-       value (row slew_vs_hand), no toggling, and under 1.3 mV of ripple on ramps up to twice the
-       threshold at 17 corners.
-     - Ripple at three times the threshold, 5.7 to 11.9 mV against 2 mV (row slew_branch_ripple,
-       pending), the falling edge slower than the rising one at ff_85_3v6_rclow (row
-       falling_edge_faster, pending), and the branch's largest current, I0/2 (0.19 uA at
-       ss_m40_3v0) against the plan's 0.75 uA. Three gains tried; doc/cfdda.rst, section Slew.
+       value (row slew_vs_hand), no toggling, and 0.03 to 1.28 mV of ripple on the ramps at 0.4,
+       1, 2 and 3 times the threshold at 17 corners (row slew_branch_ripple, met on the
+       schematic; ripple taken about the ramp's own line, see doc/cfdda.rst, section Slew).
+     - The falling edge slower than the rising one at ff_85_3v6_rclow (row falling_edge_faster,
+       pending), and the branch's largest current, I0/2 (0.19 uA at ss_m40_3v0), against the
+       plan's 0.75 uA for the gain-8 wake-up. Three gains tried.
    * - R18
      - Nothing yet.
      - The common-mode bench.

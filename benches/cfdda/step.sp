@@ -7,9 +7,10 @@
 * at rest and Cz from a kit MIM of Cz's size beside the block: slew_ratio is the measured rising
 * slew over it, fall_over_rise the falling slew over the rising one.
 * Ramps of IN1 over 400 mV (0.7 V to 1.1 V) at 0.4, 1, 2 and 3 times the branch's threshold
-* rate I(MP12)/(2 k Cz) = I0/(2 Cz): ripple_mv is the peak-to-peak of OUT - IN1 over the second
-* half of each ramp (from 50 % to 95 % of it), once the follower's lag has settled, and
-* iextra_ua the branch's largest current into Z there.
+* rate I(MP12)/(2 k Cz) = I0/(2 Cz), over the second half of each ramp (from 50 % to 95 % of
+* it): ripple_mv is the peak-to-peak of OUT - IN1 about its own least-squares line there (a lag
+* that grows steadily, as when the ramp outruns the slew, is not ripple), lag_change_mv the
+* plain peak-to-peak of OUT - IN1, and iextra_ua the branch's largest current into Z.
 .param vref=0.9
 Vdd VDD 0 {vdd}
 Vpd PD 0 0
@@ -82,7 +83,20 @@ let tb = 5u + 0.95*0.4/(0.4*ac1.thr)
 let e = v(OUT) - v(IN1)
 meas tran emax MAX e FROM=$&ta TO=$&tb
 meas tran emin MIN e FROM=$&ta TO=$&tb
-let ripple_mv = (emax - emin)*1e3
+let lag_change_mv = (emax - emin)*1e3
+print lag_change_mv
+let tt = time - ta
+let te = tt*e
+meas tran ie INTEG e FROM=$&ta TO=$&tb
+meas tran ite INTEG te FROM=$&ta TO=$&tb
+let w = tb - ta
+let det = w*w*w*w/3 - w*w*w*w/4
+let fa = (ie*w*w*w/3 - ite*w*w/2)/det
+let fb = (w*ite - w*w/2*ie)/det
+let res = e - fa - fb*tt
+meas tran rmax MAX res FROM=$&ta TO=$&tb
+meas tran rmin MIN res FROM=$&ta TO=$&tb
+let ripple_mv = (rmax - rmin)*1e3
 print ripple_mv
 let iz = abs(@m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran izmax MAX iz FROM=$&ta TO=$&tb
@@ -98,7 +112,20 @@ let tb = 5u + 0.95*0.4/(1*ac1.thr)
 let e = v(OUT) - v(IN1)
 meas tran emax MAX e FROM=$&ta TO=$&tb
 meas tran emin MIN e FROM=$&ta TO=$&tb
-let ripple_mv = (emax - emin)*1e3
+let lag_change_mv = (emax - emin)*1e3
+print lag_change_mv
+let tt = time - ta
+let te = tt*e
+meas tran ie INTEG e FROM=$&ta TO=$&tb
+meas tran ite INTEG te FROM=$&ta TO=$&tb
+let w = tb - ta
+let det = w*w*w*w/3 - w*w*w*w/4
+let fa = (ie*w*w*w/3 - ite*w*w/2)/det
+let fb = (w*ite - w*w/2*ie)/det
+let res = e - fa - fb*tt
+meas tran rmax MAX res FROM=$&ta TO=$&tb
+meas tran rmin MIN res FROM=$&ta TO=$&tb
+let ripple_mv = (rmax - rmin)*1e3
 print ripple_mv
 let iz = abs(@m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran izmax MAX iz FROM=$&ta TO=$&tb
@@ -114,7 +141,20 @@ let tb = 5u + 0.95*0.4/(2*ac1.thr)
 let e = v(OUT) - v(IN1)
 meas tran emax MAX e FROM=$&ta TO=$&tb
 meas tran emin MIN e FROM=$&ta TO=$&tb
-let ripple_mv = (emax - emin)*1e3
+let lag_change_mv = (emax - emin)*1e3
+print lag_change_mv
+let tt = time - ta
+let te = tt*e
+meas tran ie INTEG e FROM=$&ta TO=$&tb
+meas tran ite INTEG te FROM=$&ta TO=$&tb
+let w = tb - ta
+let det = w*w*w*w/3 - w*w*w*w/4
+let fa = (ie*w*w*w/3 - ite*w*w/2)/det
+let fb = (w*ite - w*w/2*ie)/det
+let res = e - fa - fb*tt
+meas tran rmax MAX res FROM=$&ta TO=$&tb
+meas tran rmin MIN res FROM=$&ta TO=$&tb
+let ripple_mv = (rmax - rmin)*1e3
 print ripple_mv
 let iz = abs(@m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran izmax MAX iz FROM=$&ta TO=$&tb
@@ -130,7 +170,20 @@ let tb = 5u + 0.95*0.4/(3*ac1.thr)
 let e = v(OUT) - v(IN1)
 meas tran emax MAX e FROM=$&ta TO=$&tb
 meas tran emin MIN e FROM=$&ta TO=$&tb
-let ripple_mv = (emax - emin)*1e3
+let lag_change_mv = (emax - emin)*1e3
+print lag_change_mv
+let tt = time - ta
+let te = tt*e
+meas tran ie INTEG e FROM=$&ta TO=$&tb
+meas tran ite INTEG te FROM=$&ta TO=$&tb
+let w = tb - ta
+let det = w*w*w*w/3 - w*w*w*w/4
+let fa = (ie*w*w*w/3 - ite*w*w/2)/det
+let fb = (w*ite - w*w/2*ie)/det
+let res = e - fa - fb*tt
+meas tran rmax MAX res FROM=$&ta TO=$&tb
+meas tran rmin MIN res FROM=$&ta TO=$&tb
+let ripple_mv = (rmax - rmin)*1e3
 print ripple_mv
 let iz = abs(@m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran izmax MAX iz FROM=$&ta TO=$&tb

@@ -62,9 +62,9 @@ beside a mirror's diode deleted, a guard ring cut) each caught by `make check-la
 design/cfdda/cfdda.spice, typed by hand. On that schematic the follower, gain, difference, step,
 common-mode and buffer benches hold the rows quiescent_current, follower_bandwidth,
 phase_margin, gain_error, gain_phase_margin and the project's rows x_loop_margin,
-buffer_phase_margin and slew_vs_hand at all 17 corners (or the corners the row names), and
-tail_loss at ss_m40_3v0 (doc/cfdda.rst). The project's rows slew_branch_ripple and
-falling_edge_faster are not met on the schematic yet. The block is not laid out, and its offset,
+buffer_phase_margin, slew_branch_ripple and slew_vs_hand at all 17 corners (or the corners the
+row names), and tail_loss at ss_m40_3v0 (doc/cfdda.rst). The project's row falling_edge_faster
+is not met on the schematic yet (ff_85_3v6_rclow). The block is not laid out, and its offset,
 swing, power-down and trim benches are not written yet, and the sizing script prints only part
 of what it must, so `signoff run signoff/cfdda.toml` ends SIGNOFF OPEN, with every row, cell and
 fault of its specification that is not built or not met on signoff/pending. The MIM capacitor and the xhigh_po resistor are not drawn yet.
