@@ -165,3 +165,20 @@ def test_injection_needs_exactly_one_gate_net():
         sizing.inject(text, r"XNOSUCH\d+", 0.001)
     with pytest.raises(sizing.SizingError, match="2 gate nets"):
         sizing.inject(text, r"XMP[12]_\d+", 0.001)
+
+
+def test_missing_or_garbled_corners_file_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="corners file .* is missing"):
+        sizing.load_corners(str(tmp_path / "none.toml"))
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[corner]\nname =\n")
+    with pytest.raises(sizing.SizingError, match="garbled"):
+        sizing.load_corners(str(bad))
+
+
+def test_offset_areas_come_from_the_sizes_file():
+    sizes = sizing.load_sizes()
+    areas = {name: sizing.gate_area(sizes, dev, n) for name, _, dev, n in sizing.OFFSET_GROUPS}
+    d = sizes["device"]
+    assert areas["MP1"] == d["MP1"]["w"] * d["MP1"]["l"] * d["MP1"]["fingers"]
+    assert areas["tail A"] == 10 * areas["MP13"] / 2

@@ -1,9 +1,8 @@
 * CFDDA at gains 1, 2, 4 and 8: Rg from X to VREF, Rf = 20 kOhm, 10 pF || 100 kOhm to VREF, code 4
-* Hand-written from the follower bench: the same block, the same copy from parts for the X loop,
-* and one block of analyses a gain, typed out four times. Prints, at each gain, the gain at
-* 1 kHz and bw_khz; pm_deg (the current-feedback loop) at gains 2, 4 and 8, and pm at gain 1;
-* x_loop_pm_deg at gains 1 and 8, and xpm at 2 and 4; and bw_ratio, gain 4's bandwidth over
-* gain 1's.
+* Hand-written, on the follower bench's block and its copy from parts for the X loop, with one
+* loop over the gains. Prints, at each gain, the gain at 1 kHz and bw_khz; pm_deg (the
+* current-feedback loop) at gains 2, 4 and 8, and pm at gain 1; x_loop_pm_deg at gains 1 and 8,
+* and xpm at 2 and 4; and bw_ratio, gain 4's bandwidth over gain 1's.
 .param vref=0.9
 Vdd VDD 0 {vdd}
 Vpd PD 0 0
@@ -44,176 +43,74 @@ RLP OUTP REF 100k
 
 .control
 op
-* gain 1: plots ac1 closed loop, ac2 ac3 current-feedback loop, ac4 ac5 X loop
-alter Rg = 1e12
-alter Rgp = 1e12
-alter @Vin1[acmag] = 1
-ac dec 50 1k 100meg
-let g = db(v(OUT))
-meas ac g0 FIND g AT=1k
-let gain = 10^(g0/20)
-print gain
-let g3 = g0 - 3
-meas ac bw WHEN g=g3 CROSS=1
-let bw_khz = bw/1e3
-print bw_khz
-alter @Vin1[acmag] = 0
-alter @Vc[acmag] = 1
-ac dec 50 1k 100meg
-alter @Vc[acmag] = 0
-alter @Ic[acmag] = 1
-ac dec 50 1k 100meg
-alter @Ic[acmag] = 0
-let t = -1/(1 - 1/(2*(ac2.i(Vc)*v(NRF) - ac2.v(NRF)*i(Vc)) - ac2.v(NRF) - i(Vc)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac cf_ugf WHEN tmag=0 CROSS=1
-meas ac cf_ph FIND tph AT=cf_ugf
-let pm = 180 + cf_ph
-print pm
-alter @Vx[acmag] = 1
-ac dec 50 1k 100meg
-alter @Vx[acmag] = 0
-alter @Ix[acmag] = 1
-ac dec 50 1k 100meg
-alter @Ix[acmag] = 0
-let t = -1/(1 - 1/(2*(ac4.i(Vx)*v(XP4) - ac4.v(XP4)*i(Vx)) - ac4.v(XP4) - i(Vx)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac x_ugf WHEN tmag=0 CROSS=LAST
-meas ac x_ph FIND tph AT=x_ugf
-let xpm = 180 + x_ph
-let x_loop_pm_deg = xpm
-print x_loop_pm_deg
-
-* gain 2: plots ac6 closed loop, ac7 ac8 current-feedback loop, ac9 ac10 X loop
-alter Rg = 20000
-alter Rgp = 20000
-alter @Vin1[acmag] = 1
-ac dec 50 1k 100meg
-let g = db(v(OUT))
-meas ac g0 FIND g AT=1k
-let gain = 10^(g0/20)
-print gain
-let g3 = g0 - 3
-meas ac bw WHEN g=g3 CROSS=1
-let bw_khz = bw/1e3
-print bw_khz
-alter @Vin1[acmag] = 0
-alter @Vc[acmag] = 1
-ac dec 50 1k 100meg
-alter @Vc[acmag] = 0
-alter @Ic[acmag] = 1
-ac dec 50 1k 100meg
-alter @Ic[acmag] = 0
-let t = -1/(1 - 1/(2*(ac7.i(Vc)*v(NRF) - ac7.v(NRF)*i(Vc)) - ac7.v(NRF) - i(Vc)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac cf_ugf WHEN tmag=0 CROSS=1
-meas ac cf_ph FIND tph AT=cf_ugf
-let pm = 180 + cf_ph
-let pm_deg = pm
-print pm_deg
-alter @Vx[acmag] = 1
-ac dec 50 1k 100meg
-alter @Vx[acmag] = 0
-alter @Ix[acmag] = 1
-ac dec 50 1k 100meg
-alter @Ix[acmag] = 0
-let t = -1/(1 - 1/(2*(ac9.i(Vx)*v(XP4) - ac9.v(XP4)*i(Vx)) - ac9.v(XP4) - i(Vx)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac x_ugf WHEN tmag=0 CROSS=LAST
-meas ac x_ph FIND tph AT=x_ugf
-let xpm = 180 + x_ph
-print xpm
-
-* gain 4: plots ac11 closed loop, ac12 ac13 current-feedback loop, ac14 ac15 X loop
-alter Rg = 6666.67
-alter Rgp = 6666.67
-alter @Vin1[acmag] = 1
-ac dec 50 1k 100meg
-let g = db(v(OUT))
-meas ac g0 FIND g AT=1k
-let gain = 10^(g0/20)
-print gain
-let g3 = g0 - 3
-meas ac bw WHEN g=g3 CROSS=1
-let bw_khz = bw/1e3
-print bw_khz
-alter @Vin1[acmag] = 0
-alter @Vc[acmag] = 1
-ac dec 50 1k 100meg
-alter @Vc[acmag] = 0
-alter @Ic[acmag] = 1
-ac dec 50 1k 100meg
-alter @Ic[acmag] = 0
-let t = -1/(1 - 1/(2*(ac12.i(Vc)*v(NRF) - ac12.v(NRF)*i(Vc)) - ac12.v(NRF) - i(Vc)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac cf_ugf WHEN tmag=0 CROSS=1
-meas ac cf_ph FIND tph AT=cf_ugf
-let pm = 180 + cf_ph
-let pm_deg = pm
-print pm_deg
-alter @Vx[acmag] = 1
-ac dec 50 1k 100meg
-alter @Vx[acmag] = 0
-alter @Ix[acmag] = 1
-ac dec 50 1k 100meg
-alter @Ix[acmag] = 0
-let t = -1/(1 - 1/(2*(ac14.i(Vx)*v(XP4) - ac14.v(XP4)*i(Vx)) - ac14.v(XP4) - i(Vx)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac x_ugf WHEN tmag=0 CROSS=LAST
-meas ac x_ph FIND tph AT=x_ugf
-let xpm = 180 + x_ph
-print xpm
-
-* gain 8: plots ac16 closed loop, ac17 ac18 current-feedback loop, ac19 ac20 X loop
-alter Rg = 2857.14
-alter Rgp = 2857.14
-alter @Vin1[acmag] = 1
-ac dec 50 1k 100meg
-let g = db(v(OUT))
-meas ac g0 FIND g AT=1k
-let gain = 10^(g0/20)
-print gain
-let g3 = g0 - 3
-meas ac bw WHEN g=g3 CROSS=1
-let bw_khz = bw/1e3
-print bw_khz
-alter @Vin1[acmag] = 0
-alter @Vc[acmag] = 1
-ac dec 50 1k 100meg
-alter @Vc[acmag] = 0
-alter @Ic[acmag] = 1
-ac dec 50 1k 100meg
-alter @Ic[acmag] = 0
-let t = -1/(1 - 1/(2*(ac17.i(Vc)*v(NRF) - ac17.v(NRF)*i(Vc)) - ac17.v(NRF) - i(Vc)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac cf_ugf WHEN tmag=0 CROSS=1
-meas ac cf_ph FIND tph AT=cf_ugf
-let pm = 180 + cf_ph
-let pm_deg = pm
-print pm_deg
-alter @Vx[acmag] = 1
-ac dec 50 1k 100meg
-alter @Vx[acmag] = 0
-alter @Ix[acmag] = 1
-ac dec 50 1k 100meg
-alter @Ix[acmag] = 0
-let t = -1/(1 - 1/(2*(ac19.i(Vx)*v(XP4) - ac19.v(XP4)*i(Vx)) - ac19.v(XP4) - i(Vx)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac x_ugf WHEN tmag=0 CROSS=LAST
-meas ac x_ph FIND tph AT=x_ugf
-let xpm = 180 + x_ph
-let x_loop_pm_deg = xpm
-print x_loop_pm_deg
-
-let bw_ratio = ac11.bw/ac1.bw
+foreach gain 1 2 4 8
+  if $gain = 1
+    let rg = 1e12
+  else
+    let rg = 20000/($gain - 1)
+  end
+  alter Rg = $&rg
+  alter Rgp = $&rg
+  * closed loop from IN1
+  alter @Vin1[acmag] = 1
+  ac dec 50 1k 100meg
+  let g = db(v(OUT))
+  meas ac g0 FIND g AT=1k
+  let gain = 10^(g0/20)
+  print gain
+  let g3 = g0 - 3
+  meas ac bw WHEN g=g3 CROSS=1
+  let bw_khz = bw/1e3
+  print bw_khz
+  if $gain = 1
+    set bw1 = "$&bw"
+  end
+  if $gain = 4
+    set bw4 = "$&bw"
+  end
+  alter @Vin1[acmag] = 0
+  * current-feedback loop: Tian probe between OUT and Rf
+  alter @Vc[acmag] = 1
+  ac dec 50 1k 100meg
+  set first = $curplot
+  alter @Vc[acmag] = 0
+  alter @Ic[acmag] = 1
+  ac dec 50 1k 100meg
+  alter @Ic[acmag] = 0
+  let t = -1/(1 - 1/(2*({$first}.i(Vc)*v(NRF) - {$first}.v(NRF)*i(Vc)) - {$first}.v(NRF) - i(Vc)))
+  let tmag = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac cf_ugf WHEN tmag=0 CROSS=1
+  meas ac cf_ph FIND tph AT=cf_ugf
+  if $gain = 1
+    let pm = 180 + cf_ph
+    print pm
+  else
+    let pm_deg = 180 + cf_ph
+    print pm_deg
+  end
+  * X loop of the copy: Tian probe at MP4's gate
+  alter @Vx[acmag] = 1
+  ac dec 50 1k 100meg
+  set first = $curplot
+  alter @Vx[acmag] = 0
+  alter @Ix[acmag] = 1
+  ac dec 50 1k 100meg
+  alter @Ix[acmag] = 0
+  let t = -1/(1 - 1/(2*({$first}.i(Vx)*v(XP4) - {$first}.v(XP4)*i(Vx)) - {$first}.v(XP4) - i(Vx)))
+  let tmag = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac x_ugf WHEN tmag=0 CROSS=LAST
+  meas ac x_ph FIND tph AT=x_ugf
+  if $gain = 1 | $gain = 8
+    let x_loop_pm_deg = 180 + x_ph
+    print x_loop_pm_deg
+  else
+    let xpm = 180 + x_ph
+    print xpm
+  end
+end
+let bw_ratio = $bw4/$bw1
 print bw_ratio
 .endc
 .end

@@ -34,7 +34,7 @@ XCT CT 0 sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 .save all @m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control
-* plots: op1, ac1, tran1 the step, tran2 to tran5 the ramps
+* plots: op1, ac1, tran1 the step, then one a ramp
 op
 let i0q = abs(@m.xdut.xfe.xm9r4.msky130_fd_pr__pfet_g5v0d10v5[id])
 ac lin 1 1meg 1meg
@@ -73,121 +73,37 @@ print settle_rise_us settle_fall_us
 alter Vfall dc = 0
 * the ramps span 400 mV, 0.7 V to 1.1 V
 alter Vspan dc = 0.4
-* ramp at 0.4 times the threshold: plot tran2
-let r = 0.4*ac1.thr
-alter Vrate dc = $&r
-let tstop = 15u + 0.4/r
-tran 20n $&tstop
-let ta = 5u + 0.5*0.4/(0.4*ac1.thr)
-let tb = 5u + 0.95*0.4/(0.4*ac1.thr)
-let e = v(OUT) - v(IN1)
-meas tran emax MAX e FROM=$&ta TO=$&tb
-meas tran emin MIN e FROM=$&ta TO=$&tb
-let lag_change_mv = (emax - emin)*1e3
-print lag_change_mv
-let tt = time - ta
-let te = tt*e
-meas tran ie INTEG e FROM=$&ta TO=$&tb
-meas tran ite INTEG te FROM=$&ta TO=$&tb
-let w = tb - ta
-let det = w*w*w*w/3 - w*w*w*w/4
-let fa = (ie*w*w*w/3 - ite*w*w/2)/det
-let fb = (w*ite - w*w/2*ie)/det
-let res = e - fa - fb*tt
-meas tran rmax MAX res FROM=$&ta TO=$&tb
-meas tran rmin MIN res FROM=$&ta TO=$&tb
-let ripple_mv = (rmax - rmin)*1e3
-print ripple_mv
-let iz = abs(@m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran izmax MAX iz FROM=$&ta TO=$&tb
-let iextra_ua = izmax*1e6
-print iextra_ua
-* ramp at 1 times the threshold: plot tran3
-let r = 1*ac1.thr
-alter Vrate dc = $&r
-let tstop = 15u + 0.4/r
-tran 20n $&tstop
-let ta = 5u + 0.5*0.4/(1*ac1.thr)
-let tb = 5u + 0.95*0.4/(1*ac1.thr)
-let e = v(OUT) - v(IN1)
-meas tran emax MAX e FROM=$&ta TO=$&tb
-meas tran emin MIN e FROM=$&ta TO=$&tb
-let lag_change_mv = (emax - emin)*1e3
-print lag_change_mv
-let tt = time - ta
-let te = tt*e
-meas tran ie INTEG e FROM=$&ta TO=$&tb
-meas tran ite INTEG te FROM=$&ta TO=$&tb
-let w = tb - ta
-let det = w*w*w*w/3 - w*w*w*w/4
-let fa = (ie*w*w*w/3 - ite*w*w/2)/det
-let fb = (w*ite - w*w/2*ie)/det
-let res = e - fa - fb*tt
-meas tran rmax MAX res FROM=$&ta TO=$&tb
-meas tran rmin MIN res FROM=$&ta TO=$&tb
-let ripple_mv = (rmax - rmin)*1e3
-print ripple_mv
-let iz = abs(@m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran izmax MAX iz FROM=$&ta TO=$&tb
-let iextra_ua = izmax*1e6
-print iextra_ua
-* ramp at 2 times the threshold: plot tran4
-let r = 2*ac1.thr
-alter Vrate dc = $&r
-let tstop = 15u + 0.4/r
-tran 20n $&tstop
-let ta = 5u + 0.5*0.4/(2*ac1.thr)
-let tb = 5u + 0.95*0.4/(2*ac1.thr)
-let e = v(OUT) - v(IN1)
-meas tran emax MAX e FROM=$&ta TO=$&tb
-meas tran emin MIN e FROM=$&ta TO=$&tb
-let lag_change_mv = (emax - emin)*1e3
-print lag_change_mv
-let tt = time - ta
-let te = tt*e
-meas tran ie INTEG e FROM=$&ta TO=$&tb
-meas tran ite INTEG te FROM=$&ta TO=$&tb
-let w = tb - ta
-let det = w*w*w*w/3 - w*w*w*w/4
-let fa = (ie*w*w*w/3 - ite*w*w/2)/det
-let fb = (w*ite - w*w/2*ie)/det
-let res = e - fa - fb*tt
-meas tran rmax MAX res FROM=$&ta TO=$&tb
-meas tran rmin MIN res FROM=$&ta TO=$&tb
-let ripple_mv = (rmax - rmin)*1e3
-print ripple_mv
-let iz = abs(@m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran izmax MAX iz FROM=$&ta TO=$&tb
-let iextra_ua = izmax*1e6
-print iextra_ua
-* ramp at 3 times the threshold: plot tran5
-let r = 3*ac1.thr
-alter Vrate dc = $&r
-let tstop = 15u + 0.4/r
-tran 20n $&tstop
-let ta = 5u + 0.5*0.4/(3*ac1.thr)
-let tb = 5u + 0.95*0.4/(3*ac1.thr)
-let e = v(OUT) - v(IN1)
-meas tran emax MAX e FROM=$&ta TO=$&tb
-meas tran emin MIN e FROM=$&ta TO=$&tb
-let lag_change_mv = (emax - emin)*1e3
-print lag_change_mv
-let tt = time - ta
-let te = tt*e
-meas tran ie INTEG e FROM=$&ta TO=$&tb
-meas tran ite INTEG te FROM=$&ta TO=$&tb
-let w = tb - ta
-let det = w*w*w*w/3 - w*w*w*w/4
-let fa = (ie*w*w*w/3 - ite*w*w/2)/det
-let fb = (w*ite - w*w/2*ie)/det
-let res = e - fa - fb*tt
-meas tran rmax MAX res FROM=$&ta TO=$&tb
-meas tran rmin MIN res FROM=$&ta TO=$&tb
-let ripple_mv = (rmax - rmin)*1e3
-print ripple_mv
-let iz = abs(@m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran izmax MAX iz FROM=$&ta TO=$&tb
-let iextra_ua = izmax*1e6
-print iextra_ua
+* the ramps: one a factor of the threshold rate
+foreach f 0.4 1 2 3
+  let r = $f*ac1.thr
+  alter Vrate dc = $&r
+  let tstop = 15u + 0.4/r
+  tran 20n $&tstop
+  let ta = 5u + 0.5*0.4/($f*ac1.thr)
+  let tb = 5u + 0.95*0.4/($f*ac1.thr)
+  let e = v(OUT) - v(IN1)
+  meas tran emax MAX e FROM=$&ta TO=$&tb
+  meas tran emin MIN e FROM=$&ta TO=$&tb
+  let lag_change_mv = (emax - emin)*1e3
+  print lag_change_mv
+  * the ripple about the least-squares line a + b (time - ta) over the window
+  let tt = time - ta
+  let te = tt*e
+  meas tran ie INTEG e FROM=$&ta TO=$&tb
+  meas tran ite INTEG te FROM=$&ta TO=$&tb
+  let w = tb - ta
+  let det = w*w*w*w/3 - w*w*w*w/4
+  let fa = (ie*w*w*w/3 - ite*w*w/2)/det
+  let fb = (w*ite - w*w/2*ie)/det
+  let res = e - fa - fb*tt
+  meas tran rmax MAX res FROM=$&ta TO=$&tb
+  meas tran rmin MIN res FROM=$&ta TO=$&tb
+  let ripple_mv = (rmax - rmin)*1e3
+  print ripple_mv
+  let iz = abs(@m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id])
+  meas tran izmax MAX iz FROM=$&ta TO=$&tb
+  let iextra_ua = izmax*1e6
+  print iextra_ua
+end
 .endc
 .end

@@ -105,8 +105,13 @@ def load_sizes(path=SIZES):
 
 
 def load_corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"corners file {path} is missing")
+    except tomllib.TOMLDecodeError as err:
+        raise SizingError(f"corners file {path} is garbled: {err}")
     corners = {c["name"]: c for c in data.get("corner", [])}
     if not corners:
         raise SizingError(f"{path} lists no corner")
@@ -202,9 +207,19 @@ def stack(prefix, dtype, w, l, series, d, g, s, b):
                    for i in range(series))
 
 
+_EXTRACTED = {}
+
+
 def extract(corner, dtype, w, l, series=1, target=1e-6, span=(3.0, 3.0)):
     """VT0, n, Is and lambda of one geometry (one finger) at a corner, fitted around the
-    current target (A) that the device carries"""
+    current target (A) that the device carries; each fit is run once"""
+    key = (corner["name"], dtype, w, l, series, target, span)
+    if key not in _EXTRACTED:
+        _EXTRACTED[key] = _extract(corner, dtype, w, l, series, target, span)
+    return dict(_EXTRACTED[key])
+
+
+def _extract(corner, dtype, w, l, series, target, span):
     vdd = corner["vdd"]
     sign = 1 if dtype == "nfet" else -1
     vds = 1.0 * sign
@@ -212,8 +227,7 @@ def extract(corner, dtype, w, l, series=1, target=1e-6, span=(3.0, 3.0)):
     deck = ("* extraction\n" + model_header(corner) +
             f"Vg g 0 0\nVd d 0 {vds}\n" + stack("M", dtype, w, l, series, "d", "g", "0", body) +
             f".control\ndc Vg 0 {sign * vdd} {sign * 0.005}\n"
-            "let id = abs(i(Vd))\nwrdata sweep.txt id\nprint length(id)\n.endc\n.end\n")
-    deck = deck.replace("wrdata sweep.txt id\nprint length(id)\n", "set width=200\nprint v(g) id\n")
+            "let id = abs(i(Vd))\nset width=200\nprint v(g) id\n.endc\n.end\n")
     out = ngspice(deck)
     rows = parse_table(out, 4)
     vg = [abs(r[2]) for r in rows]
@@ -281,15 +295,13 @@ def ekv_finv(ic):
 
 
 def hand_device(p, current, corner):
-    """VGS and gm of a device at a current, EKV and square law"""
+    """VGS and gm of a device at a current (EKV), and its square-law gm"""
     u = ut(corner)
     ic = current / p["is"]
     vgs = p["vt0"] + p["n"] * u * ekv_finv(ic)
     gm = current / (p["n"] * u) / (0.5 + math.sqrt(0.25 + ic))
-    vgs_sq = p["vt0"] + 2 * p["n"] * u * math.sqrt(ic)
     gm_sq = current / (p["n"] * u * math.sqrt(ic))
-    vdsat = u * (2 * math.sqrt(ic + 0.25) + 3)
-    return {"ic": ic, "vgs": vgs, "gm": gm, "vgs_sq": vgs_sq, "gm_sq": gm_sq, "vdsat": vdsat}
+    return {"ic": ic, "vgs": vgs, "gm": gm, "gm_sq": gm_sq}
 
 
 def resistor(corner, rb, current=0.5e-6):
@@ -359,6 +371,17 @@ def ngspice_i0(corner):
     return parse_values(ngspice(deck), ["i0"])["i0"]
 
 
+def follower(corner, control, netlist=NETLIST):
+    """ngspice's output for the block as a follower at VREF (Rf = 20 kOhm, 10 pF || 100 kOhm
+    to VREF, code 4), with the given control lines after its operating point"""
+    return ngspice("* follower\n" + model_header(corner) + f".include {netlist}\n"
+                   "Vdd VDD 0 {vdd}\nVpd PD 0 0\nVin IN 0 0.9\nVref REF 0 0.9\n"
+                   "Vt2 T2 0 {vdd}\nVt1 T1 0 0\nVt0 T0 0 0\n"
+                   "Xdut VDD 0 IN REF REF X OUT PD T2 T1 T0 cfdda\n"
+                   "Rf OUT X 20k\nCL OUT 0 10p\nRL OUT REF 100k\n"
+                   ".control\nop\n" + control + ".endc\n.end\n")
+
+
 def follower_op(corner, names):
     """the block as a follower at VREF: each listed device's id, vgs, gm, vds, vdsat"""
     lines = []
@@ -371,12 +394,7 @@ def follower_op(corner, names):
             where = PROBE_TOP.get(name, inst) if q in ("vds", "vdsat") else inst
             lines.append(f"let {key} = @m.{where}.m{MODEL[dtype]}[{q}]\nprint {key}\n")
             wanted.append(key)
-    deck = ("* follower op\n" + model_header(corner) + f".include {NETLIST}\n"
-            "Vdd VDD 0 {vdd}\nVpd PD 0 0\nVin IN 0 0.9\nVref REF 0 0.9\nVt2 T2 0 {vdd}\n"
-            "Vt1 T1 0 0\nVt0 T0 0 0\nXdut VDD 0 IN REF REF X OUT PD T2 T1 T0 cfdda\n"
-            "Rf OUT X 20k\nCL OUT 0 10p\nRL OUT REF 100k\n"
-            ".control\nop\n" + "".join(lines) + ".endc\n.end\n")
-    return parse_values(ngspice(deck), wanted)
+    return parse_values(follower(corner, "".join(lines)), wanted)
 
 
 def supply_hand(sizes, i0, code=4, widen=1.0):
@@ -389,24 +407,25 @@ def supply_hand(sizes, i0, code=4, widen=1.0):
 
 
 def ngspice_iq(corner):
-    deck = ("* iq\n" + model_header(corner) + f".include {NETLIST}\n"
-            "Vdd VDD 0 {vdd}\nVpd PD 0 0\nVin IN 0 0.9\nVref REF 0 0.9\nVt2 T2 0 {vdd}\n"
-            "Vt1 T1 0 0\nVt0 T0 0 0\nXdut VDD 0 IN REF REF X OUT PD T2 T1 T0 cfdda\n"
-            "Rf OUT X 20k\nCL OUT 0 10p\nRL OUT REF 100k\n"
-            ".control\nop\nlet iq = -i(Vdd)\nprint iq\n.endc\n.end\n")
-    return parse_values(ngspice(deck), ["iq"])["iq"]
+    return parse_values(follower(corner, "let iq = -i(Vdd)\nprint iq\n"), ["iq"])["iq"]
 
 
 A_VT = {"pfet": 12e-3, "nfet": 8.2e-3}   # V um, the plan's mismatch coefficients
-# offset groups: name, instance pattern in cfdda_fe, type, gate area (um^2)
+# offset groups: name, instance pattern in cfdda_fe, and the sizes.toml device that it is
+# made of with how many of them (the tails are ten long p-units, MP12 eight and MP13 two)
 OFFSET_GROUPS = [
-    ("MP1", r"XMP1_\d+", "pfet", 160.0), ("MP2", r"XMP2_\d+", "pfet", 160.0),
-    ("MP3", r"XMP3_\d+", "pfet", 160.0), ("MP4", r"XMP4_\d+", "pfet", 160.0),
-    ("MN5", r"XMN5[AB]", "nfet", 400.0), ("MN6", r"XMN6[AB]", "nfet", 400.0),
-    ("tail A", r"XUTA\d+", "pfet", 1600.0), ("tail B", r"XUTB\d+", "pfet", 1600.0),
-    ("MN7", r"XMN7_\d+", "nfet", 40.0), ("MN8", r"XMN8", "nfet", 10.0),
-    ("MP12", r"XU12_\d+", "pfet", 1280.0), ("MP13", r"XU13_\d+", "pfet", 320.0),
+    ("MP1", r"XMP1_\d+", "MP1", 1), ("MP2", r"XMP2_\d+", "MP2", 1),
+    ("MP3", r"XMP3_\d+", "MP3", 1), ("MP4", r"XMP4_\d+", "MP4", 1),
+    ("MN5", r"XMN5[AB]", "MN5", 1), ("MN6", r"XMN6[AB]", "MN6", 1),
+    ("tail A", r"XUTA\d+", "MPTAIL", 10), ("tail B", r"XUTB\d+", "MPTAIL", 10),
+    ("MN7", r"XMN7_\d+", "MN7", 1), ("MN8", r"XMN8", "MN8", 1),
+    ("MP12", r"XU12_\d+", "MPTAIL", 8), ("MP13", r"XU13_\d+", "MPTAIL", 2),
 ]
+
+
+def gate_area(sizes, device, count):
+    d = sizes["device"][device]
+    return count * d["w"] * d["l"] * d["fingers"] * d["series"]
 
 
 def inject(text, pattern, dv):
@@ -435,13 +454,8 @@ def follower_out(corner, netlist_text):
         path = os.path.join(folder, "cfdda.spice")
         with open(path, "w") as handle:
             handle.write(netlist_text)
-        deck = ("* follower out\n" + model_header(corner) + f".include {path}\n"
-                "Vdd VDD 0 {vdd}\nVpd PD 0 0\nVin IN 0 0.9\nVref REF 0 0.9\n"
-                "Vt2 T2 0 {vdd}\nVt1 T1 0 0\nVt0 T0 0 0\n"
-                "Xdut VDD 0 IN REF REF X OUT PD T2 T1 T0 cfdda\n"
-                "Rf OUT X 20k\nCL OUT 0 10p\nRL OUT REF 100k\n"
-                ".control\nop\nlet vout = v(OUT)\nprint vout\n.endc\n.end\n")
-        return parse_values(ngspice(deck), ["vout"])["vout"]
+        out = follower(corner, "let vout = v(OUT)\nprint vout\n", netlist=path)
+        return parse_values(out, ["vout"])["vout"]
 
 
 def offset_sensitivities(corner, dv=1e-3):
@@ -459,14 +473,12 @@ def offset_hand(corner, sizes, i0):
     I(MP4) = I(MP1) + I_TB - I_TA); the X stage's copies Rf k gm8 (MN7, MN8) and Rf k gm13
     (MP12, MP13)"""
     dev = sizes["device"]
-    u = ut(corner)
 
     def gm(name, count=1):
         d = dev[name]
         current = d["i0_units"] * i0 / d["fingers"]
         p = extract(corner, d["type"], d["w"], d["l"], d["series"], current)
-        ic = current / p["is"]
-        return count * d["fingers"] * current / (p["n"] * u) / (0.5 + math.sqrt(0.25 + ic))
+        return count * d["fingers"] * hand_device(p, current, corner)["gm"]
 
     gm_p = gm("MP1")
     gm_n = gm("MN5")
@@ -540,8 +552,9 @@ def main(argv=None):
             print("\noffset terms at tt_27_3v3: output shift per 1 mV on each device's gate")
             print(f"{'device':8} {'hand':>6} {'injected':>9} {'sigma VT mV':>11} {'sigma out mV':>12}")
             total = 0.0
-            for name, _, dtype, area in OFFSET_GROUPS:
-                svt = A_VT[dtype] / math.sqrt(area) * 1e3
+            for name, _, device, count in OFFSET_GROUPS:
+                dtype = sizes["device"][device]["type"]
+                svt = A_VT[dtype] / math.sqrt(gate_area(sizes, device, count)) * 1e3
                 term = abs(inj[name]) * svt
                 total += term * term
                 print(f"{name:8} {hand[name]:6.3f} {abs(inj[name]):9.3f} {svt:11.3f} {term:12.3f}")
@@ -579,7 +592,7 @@ def main(argv=None):
                           f"{h['vgs']:8.3f} {s['vgs']:8.3f} {gm_h} {s['gm'] * 1e6:8.2f} "
                           f"{s['vds'] - s['vdsat']:9.3f}  {'; '.join(notes)}")
             print(f"\ntolerances: ID {TOL['id'] * 100:.0f} %, VGS {TOL['vgs'] * 1e3:.0f} mV, "
-                  f"gm {TOL['gm'] * 100:.0f} %; {failed} device figures past them")
+                  f"gm {TOL['gm'] * 100:.0f} %; {failed} devices past them")
         if worst > 0.10:
             print(f"FAIL: I0 off by {worst * 100:.1f} % at worst (tolerance 10 %)")
             return 1
