@@ -16,7 +16,7 @@ The architecture plan was reviewed once, before design work began, by three revi
      - high
      - With OUT wired directly to X (no Rf), the current-feedback crossover rises above 4 MHz and node A acts as a second integrator, so the loop oscillates. A DC sweep still converges and shows a clean gain error, which hides the fault.
      - All benches keep Rf = 20 kOhm between OUT and X, and the difference sweep is run in the follower set-up.
-     - The transient of the difference bench, in which ±10 mV steps at both ends of the sweep must settle to the DC value at ss_m40_3v0, ff_85_3v6 and trim code 0, and an Rf = 0 deck in tests/cases that must fail that check. Not built yet. Step 3 (CFDDA sizing and schematic, every bench on the schematic) builds both.
+     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.001 mV of the DC value 25 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at every corner, 7.8 % to 158.8 %. Trim code 0 is run with the trim bench, which is not built yet.
    * - R2
      - high
      - In the follower, X tracks OUT to within 30 mV and leaves the range of the input pairs beyond about 0.28 V of differential input. The swing figures then depend on the sign of random mismatch and on gmin. At ff, 85 C and 3.6 V the highest OUT was 1.78 V with an ideal buffer and 1.40 V with MN6 made 1 % narrow.
@@ -51,7 +51,7 @@ The architecture plan was reviewed once, before design work began, by three revi
      - medium
      - The plan named the wrong edge as the slow one. X sinks freely through MN7 but sources only I(MP12), so the rising edge is limited to I(MP12)/(k·Cz), 37.5 mV/us at tt and about 20 mV/us at the slow corner. The hand check in the datasheet would have carried the swapped edge.
      - The text is corrected, and MP12 is sized for the rising edge.
-     - The step bench, with the rising slew within ±30 % of I(MP12)/(k·Cz) at tt_27_3v3 and ss_m40_3v0_rchigh and a faster falling edge, and the recovery time after the low-rail overdrive of the swing bench. Not built yet. Step 3 (CFDDA sizing and schematic, every bench on the schematic) builds both.
+     - Covered in part: the step bench and the rows slew_vs_hand (rising slew 1.04 to 1.05 of (I(MP13) + I_extra)/Cz at tt_27_3v3 and ss_m40_3v0_rchigh, R17) and falling_edge_faster, which is not met at ff_85_3v6_rclow (0.87; see R17, R25 below). The recovery time after the swing bench's low-rail overdrive comes with the swing bench.
    * - R9
      - low
      - No row limited the phase margin, and the bandwidth row is only a minimum, so a follower that peaks or is barely stable would pass.
@@ -61,7 +61,7 @@ The architecture plan was reviewed once, before design work began, by three revi
      - low
      - At ss, -40 C and 3.0 V the tail had about 0 V of margin with a 1.2 V input (VSG 1.38 V against a tail knee of about 0.4 V at gm/Id 5). In addition, 200 mV of differential input steers about 86 % of a tail, not less than 60 %.
      - VREF is lowered to 0.9 V, which puts the inputs at 0.7 V to 1.1 V. The sizing script checks that each tail loses at most 1 % of its current at the top of that range, and prints the X-loop gain at ±200 mV.
-     - A DC sweep of the common mode from 0.7 V to 1.1 V at ss_m40_3v0 that prints both tail currents, and the loop-gain check of the sizing script (above 100). Not built yet. Step 3 (CFDDA sizing and schematic, every bench on the schematic) builds both.
+     - Covered in part: the common-mode bench and the project row tail_loss (0.21 % at ss_m40_3v0 on the schematic). The sizing script's X-loop gain at ±200 mV is not printed yet.
 
 Cases from the second review
 ----------------------------
@@ -80,7 +80,7 @@ A second reading of the plan raised four more cases. Each sets a rule that a ben
      - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The rule stands in the pending row of ``wake_time``.
    * - Phase margin is not measured at gains above 1.
      - The sizing script adds the capacitance of node A to the loop gain, and the gain bench prints the phase margin at gains 2, 4 and 8. Each must reach 45 degrees at all corners before layout starts.
-     - Not built yet, step 3 (CFDDA sizing and schematic, every bench on the schematic). The project's row ``gain_phase_margin`` in signoff/cfdda.toml holds it and is pending.
+     - Covered on the schematic: the gain bench and the project row ``gain_phase_margin``, least 48.0 degrees (gain 8, ss_m40_3v0_rchigh) at 17 corners. The row stays pending for the extracted netlist. The sizing script's capacitance table is not printed yet.
    * - During a supply ramp, ready can rise before OUT is valid.
      - The controller gets a supply-good input that keeps PD asserted and the ready counter cleared until VDD reaches 3.0 V. The ramp run checks that ready does not rise before OUT has settled.
      - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The project's row ``ready_after_settled`` in signoff/cfdda.toml holds it and is pending.
@@ -126,9 +126,9 @@ must still pass.
 Findings while building step 3
 ------------------------------
 
-Step 3 (CFDDA sizing and schematic) has built the bias reference and the buffer so far. Two
-simulations contradicted the plan, and the design was changed at the cause. doc/cfdda.rst gives
-the runs.
+Step 3 (CFDDA sizing and schematic) has built the whole block on the schematic. Where a
+simulation contradicted the plan or showed a fault, the design was changed at the cause, as
+below. doc/cfdda.rst gives the runs.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +145,9 @@ the runs.
        xhigh_po, then a transistor in triode, below), which keeps 26.6 dB or more of gain margin at
        every corner. The buffer bench prints the gain margin beside the phase margin.
      - Covered for the buffer alone: the project row ``buffer_phase_margin`` passes on the
-       schematic at all 17 corners, least 57.1 degrees (design review R24, first part). The
-       follower and gain benches carry the real buffer in every loop.
+       schematic at all 17 corners, least 55.2 degrees, gain margin 19.0 dB or more (design
+       review R24, first part). The follower and gain benches carry the real buffer in every
+       loop.
    * - The plan says that the reference's ΔVGS is nearly flat over temperature, so that I0
        follows 1/R.
      - In the kit's models (both the combined set that signoff uses and the older libs.tech/ngspice set) the drop on RB is proportional to absolute
@@ -163,11 +164,21 @@ the runs.
        in the resistor model's voltage coefficient) in 6 of 17 runs of the difference bench and
        in one of the buffer bench.
      - Every overflow was in the body of the NG side's resistor, whose node towards the Miller
-       capacitor only that resistor holds at DC. The nulling resistors are
-       now transistors in triode (a pfet with its gate on VSS on PG, an nfet with its gate on VDD
-       on NG). The bias reference's resistor carries DC current and stays xhigh_po.
-     - Covered: no run of the buffer, follower, gain or difference bench has failed since, at
-       17 corners.
+       capacitor only that resistor holds at DC. The nulling resistors became transistors in
+       triode, and are now res_high_po, whose model has no voltage coefficient (next row). The
+       bias reference's resistor carries DC current and stays xhigh_po.
+     - Covered: no run of the buffer, follower, gain, difference or step bench has failed
+       since, at 17 corners.
+   * - Woken at gain 8 with IN1 at 1.1 V, the block settled into an oscillation of about
+       200 mV peak to peak on OUT at ss_m40_3v0, with Z quiet.
+     - OUT at 2.5 V sources 86 uA into Rf, Rg and the load, PG falls to 1.55 V on a 3.0 V
+       supply, and the triode pfet that nulled PG's Miller capacitor (its body on VDD) rose to
+       about 1 MOhm. The buffer's loop gain then crossed again near 13 MHz, -17 degrees at code
+       4. The nulling resistors are now five res_high_po segments of W = 0.69 um, L = 31.5 um in
+       series (about 75 kOhm), which hold that point above 104 degrees.
+     - Covered: the buffer bench now also breaks the loop with OUT 0.5 V below VDD and 20 kOhm
+       to 1.1 V, and at 0.3 V with 20 kOhm to 0.7 V, and ``buffer_phase_margin`` holds those
+       figures too; the triode version reads -16.6 degrees there at ss_m40_3v0.
    * - The mirror MN5/MN6 (plan: W = 10 um, L = 40 um) sat in triode, and the gain error read 1.6
        to 2.0 % at +200 mV.
      - A low-voltage cascode that holds MN5's and MN6's drains at 0.12 to 0.29 V is below a VDSAT
@@ -201,7 +212,7 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - Still open
    * - R15, R22
      - No follower on node A; MN7 (four units of W = 5 um, L = 2 um) sits on node A itself. The
-       gain bench's gain-8 margin, least 48.7 degrees at 17 corners on the schematic, with the
+       gain bench's gain-8 margin, least 48.0 degrees at 17 corners on the schematic, with the
        slew branch's half unit on node A.
      - The sizing script's table of node A's capacitances and |rx(fc)|.
    * - R16
@@ -213,14 +224,20 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        1, 2 and 3 times the threshold at 17 corners (row slew_branch_ripple, met on the
        schematic; ripple taken about the ramp's own line, see doc/cfdda.rst, section Slew).
      - The falling edge slower than the rising one at ff_85_3v6_rclow (row falling_edge_faster,
-       pending), and the branch's largest current, I0/2 (0.19 uA at ss_m40_3v0), against the
-       plan's 0.75 uA for the gain-8 wake-up. Three gains tried.
+       pending, 0.87), and the branch's largest current, I0/2 (0.19 uA at ss_m40_3v0), against
+       the plan's 0.75 uA for the gain-8 wake-up, which a development bench timed at 106.6 us at
+       ss_m40_3v0_rchigh. Three gains tried. A branch driven by MN7's copy cannot meet both: the
+       rising slew follows I0/Cz (2.78 times over the corners) and the falling edge follows
+       1/(k·Rf·Cz) (1.37 times). The next attempt drives the branch from the X loop's input
+       error (doc/cfdda.rst, section Slew).
    * - R18
-     - Nothing yet.
-     - The common-mode bench.
+     - The common-mode bench and the project row tail_loss: 0.21 % at ss_m40_3v0 on the
+       schematic, against the tail's current with the inputs at VREF.
+     - The sizing script's print of the loss; the bench reads the tails by device name, which
+       the extracted netlist will not keep.
    * - R19
      - The project row x_loop_margin: the gain bench's Tian probe at MP4's gate, gains 1 and 8,
-       least 55.4 degrees at 17 corners on the schematic.
+       least 54.9 degrees at 17 corners on the schematic.
      - The extracted netlist (plan step 5).
    * - R20
      - Node A rests at 0.73 V (ff_85_3v6_rclow) to 0.90 V (ss_m40_3v0_rchigh) with the inputs at
@@ -238,11 +255,12 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        the three attempts.
      - The row gain_error_mismatch (40 Monte Carlo samples) comes with the offset benches.
    * - R24
-     - The buffer bench and its row buffer_phase_margin (least 57.1 degrees); every loop bench
-       uses the real buffer.
+     - The buffer bench and its row buffer_phase_margin (least 55.2 degrees, at rest and under
+       the gain-8 load near the top and the bottom of the range); every loop bench uses the real
+       buffer.
      - The extracted netlist.
    * - R26
      - The block meets every row that has a bench at 17 corners on the schematic, at 18.3 uA
-       (tt) to 27.2 uA (ff_85_3v6_rclow), with 48.7 degrees at gain 8 at ss_m40_3v0_rchigh,
-       except the slew rows above.
+       (tt) to 27.2 uA (ff_85_3v6_rclow), with 48.0 degrees at gain 8 at ss_m40_3v0_rchigh,
+       except falling_edge_faster (R17, R25 above).
      - The gain error under mismatch (R23), the slew branch and the benches still to come.

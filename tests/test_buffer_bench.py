@@ -57,7 +57,7 @@ def run(tmp_path, params):
     figures = {}
     for name in ("pm_deg", "ugf_khz", "gm_db"):
         figures[name] = [float(v) for v in re.findall(rf"^{name} = (\S+)", out.stdout, re.M)]
-        assert len(figures[name]) == 2, f"{name}: {figures[name]}\n{out.stdout}"
+        assert len(figures[name]) == 4, f"{name}: {figures[name]}\n{out.stdout}"
     return figures
 
 
@@ -68,8 +68,9 @@ def run(tmp_path, params):
 def test_margins_match_the_known_loop(tmp_path, a0, poles):
     p = list(poles) + [1e12] * (3 - len(poles))
     figures = run(tmp_path, f"a0={a0} p1={p[0]} p2={p[1]} p3={p[2]}")
-    # code 0 has the loop's own gain, code 4 (T2 at VDD) twice that
-    for i, gain in enumerate((a0, 2 * a0)):
+    # code 0 has the loop's own gain, code 4 (T2 at VDD) twice that, and the runs near the top
+    # and the bottom stay at code 4; the stand-in's OUT is a source, so their load is no matter
+    for i, gain in enumerate((a0, 2 * a0, 2 * a0, 2 * a0)):
         pm, ugf, gm = expected(gain, poles)
         assert figures["pm_deg"][i] == pytest.approx(pm, abs=0.5)
         assert figures["ugf_khz"][i] == pytest.approx(ugf, rel=0.01)

@@ -1,6 +1,9 @@
 * CFDDA buffer alone: unity feedback, loop broken at FB with a Tian probe, 10 pF || 100 kOhm to 0.9 V
 * Hand-written. The bias subcircuit feeds it, so I0 follows the corner as it does in the block.
-* Prints iq_ua, pm_deg, ugf_khz and gm_db (gain margin) at trim code 0, then at code 4.
+* Prints iq_ua, pm_deg, ugf_khz and gm_db (gain margin) at trim code 0, then at code 4; then,
+* at code 4, pm_deg, ugf_khz and gm_db with OUT 0.5 V below VDD and 20 kOhm from OUT to 1.1 V,
+* and with OUT at 0.3 V and 20 kOhm to 0.7 V: the load and current that Rf and Rg put on OUT at
+* gain 8 with IN1 at 1.1 V and near the bottom of the range.
 .param vin=0.9
 Vdd VDD 0 {vdd}
 Vpd PD 0 0
@@ -16,62 +19,60 @@ Ii 0 X dc 0 ac 0
 CL OUT 0 10p
 RL OUT REF 100k
 Vref REF 0 0.9
+* the feedback network's load, open until the last two runs
+RX OUT XL 1e12
+VXL XL 0 0.9
 
 .control
-* plots: op1 ac1 ac2 at code 0, op2 ac3 ac4 at code 4
-op
-let iq_ua = -i(Vdd)*1e6
-print iq_ua
-alter @Vi[acmag] = 1
-alter @Ii[acmag] = 0
-ac dec 200 1k 100meg
-alter @Vi[acmag] = 0
-alter @Ii[acmag] = 1
-ac dec 200 1k 100meg
-let t = -1/(1 - 1/(2*(ac1.i(Vi)*v(X) - ac1.v(X)*i(Vi)) - ac1.v(X) - i(Vi)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf WHEN tmag=0 CROSS=1
-meas ac ph_ugf FIND tph AT=ugf
-let pm_deg = 180 + ph_ugf
-let ugf_khz = ugf/1e3
-* gain margin: the largest |T| where the phase is past -180 degrees; where it never gets
-* there within the sweep, the margin printed is the lower bound -|T(100 MHz)|
-let past = tph lt -180
-let gmax = vecmax(past*tmag + (1 - past)*(-1000))
-let tend = tmag[length(tmag)-1]
-if tend > gmax
-  let gmax = tend
+* runs: 0 and 1 codes 0 and 4 at rest, 2 near the top, 3 near the bottom
+foreach run 0 1 2 3
+  if $run = 1
+    let vdd_v = op1.v(VDD)
+    alter Vt2 dc = $&vdd_v
+  end
+  if $run = 2
+    let vtop = op1.v(VDD) - 0.5
+    alter Vin dc = $&vtop
+    alter VXL dc = 1.1
+    alter RX = 20k
+  end
+  if $run = 3
+    alter Vin dc = 0.3
+    alter VXL dc = 0.7
+  end
+  op
+  if $run = 0
+    let iq_ua = -i(Vdd)*1e6
+    print iq_ua
+  end
+  if $run = 1
+    let iq_ua = -i(Vdd)*1e6
+    print iq_ua
+  end
+  alter @Vi[acmag] = 1
+  alter @Ii[acmag] = 0
+  ac dec 200 1k 100meg
+  set first = $curplot
+  alter @Vi[acmag] = 0
+  alter @Ii[acmag] = 1
+  ac dec 200 1k 100meg
+  let t = -1/(1 - 1/(2*({$first}.i(Vi)*v(X) - {$first}.v(X)*i(Vi)) - {$first}.v(X) - i(Vi)))
+  let tmag = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf WHEN tmag=0 CROSS=1
+  meas ac ph_ugf FIND tph AT=ugf
+  let pm_deg = 180 + ph_ugf
+  let ugf_khz = ugf/1e3
+  * gain margin: the largest |T| where the phase is past -180 degrees; where it never gets
+  * there within the sweep, the margin printed is the lower bound -|T(100 MHz)|
+  let past = tph lt -180
+  let gmax = vecmax(past*tmag + (1 - past)*(-1000))
+  let tend = tmag[length(tmag)-1]
+  if tend > gmax
+    let gmax = tend
+  end
+  let gm_db = -gmax
+  print pm_deg ugf_khz gm_db
 end
-let gm_db = -gmax
-print pm_deg ugf_khz gm_db
-
-* code 4: T2 to the supply, from the solution at code 0
-let vdd_v = op1.v(VDD)
-alter Vt2 dc = $&vdd_v
-op
-let iq_ua = -i(Vdd)*1e6
-print iq_ua
-alter @Vi[acmag] = 1
-alter @Ii[acmag] = 0
-ac dec 200 1k 100meg
-alter @Vi[acmag] = 0
-alter @Ii[acmag] = 1
-ac dec 200 1k 100meg
-let t = -1/(1 - 1/(2*(ac3.i(Vi)*v(X) - ac3.v(X)*i(Vi)) - ac3.v(X) - i(Vi)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf WHEN tmag=0 CROSS=1
-meas ac ph_ugf FIND tph AT=ugf
-let pm_deg = 180 + ph_ugf
-let ugf_khz = ugf/1e3
-let past = tph lt -180
-let gmax = vecmax(past*tmag + (1 - past)*(-1000))
-let tend = tmag[length(tmag)-1]
-if tend > gmax
-  let gmax = tend
-end
-let gm_db = -gmax
-print pm_deg ugf_khz gm_db
 .endc
 .end
