@@ -228,8 +228,10 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        the plan's 0.75 uA for the gain-8 wake-up, which a development bench timed at 106.6 us at
        ss_m40_3v0_rchigh. Three gains tried. A branch driven by MN7's copy cannot meet both: the
        rising slew follows I0/Cz (2.78 times over the corners) and the falling edge follows
-       1/(k·Rf·Cz) (1.37 times). The next attempt drives the branch from the X loop's input
-       error (doc/cfdda.rst, section Slew).
+       1/(k·Rf·Cz) (1.37 times). A branch driven by the X loop's input error failed the ripple
+       row and the wake-up; the gain of one meets this row (1.04) and slows the wake-up to
+       123.9 us (doc/cfdda.rst, section Slew). The choice waits for the power-down step's
+       wake-up fix.
    * - R18
      - The common-mode bench and the project row tail_loss: 0.21 % at ss_m40_3v0 on the
        schematic, against the tail's current with the inputs at VREF.
