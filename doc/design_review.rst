@@ -16,7 +16,7 @@ The architecture plan was reviewed once, before design work began, by three revi
      - high
      - With OUT wired directly to X (no Rf), the current-feedback crossover rises above 4 MHz and node A acts as a second integrator, so the loop oscillates. A DC sweep still converges and shows a clean gain error, which hides the fault.
      - All benches keep Rf = 20 kOhm between OUT and X, and the difference sweep is run in the follower set-up.
-     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.001 mV of the DC value 25 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at every corner, 7.8 % to 158.8 %. Trim code 0 is run with the trim bench, which is not built yet.
+     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.0012 mV of the DC value 15 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at every corner, 26.8 % to 1762 %. Trim code 0 is run with the trim bench, which is not built yet.
    * - R2
      - high
      - In the follower, X tracks OUT to within 30 mV and leaves the range of the input pairs beyond about 0.28 V of differential input. The swing figures then depend on the sign of random mismatch and on gmin. At ff, 85 C and 3.6 V the highest OUT was 1.78 V with an ideal buffer and 1.40 V with MN6 made 1 % narrow.

@@ -3,12 +3,12 @@
 * Drive 1 moves V1 alone (V2 = VREF); drive 2 splits d about VREF (V1 = VREF + d/2,
 * V2 = VREF - d/2). The gain error at each point is (OUT(d) - OUT(0))/d - 1, at d = +-50, 100,
 * 150 and 200 mV. A transient then steps d from 190 to 200 mV and, after a jump, from -190 to
-* -200 mV (drive 1); OUT 25 us after each step must equal the DC value (settle_mv), and its
+* -200 mV (drive 1); OUT 15 us after each step must equal the DC value (settle_mv), and its
 * gain error counts too. gain_error_pct is the worst of all, in percent.
 .param vref=0.9
 Vdd VDD 0 {vdd}
 Vpd PD 0 0
-Vd D 0 dc 0 pwl(0 0.19 5u 0.19 5.1u 0.2 30u 0.2 30.1u -0.19 55u -0.19 55.1u -0.2)
+Vd D 0 dc 0 pwl(0 0.19 5u 0.19 5.1u 0.2 20u 0.2 20.1u -0.19 35u -0.19 35.1u -0.2)
 E1 IN1 REF D 0 1
 E2 IN2 REF D 0 0
 Vin3 IN3 0 {vref}
@@ -41,9 +41,9 @@ let ge2 = 100*max(vecmax(e_lo), vecmax(e_hi))
 print ge2
 alter @E1[gain] = 1
 alter @E2[gain] = 0
-tran 0.2u 80u
-meas tran o_hi FIND v(OUT) AT=30u
-meas tran o_lo FIND v(OUT) AT=80u
+tran 0.2u 50u
+meas tran o_hi FIND v(OUT) AT=20u
+meas tran o_lo FIND v(OUT) AT=50u
 let settle_hi_mv = 1e3*(o_hi - dc1.v(OUT)[8])
 let settle_lo_mv = 1e3*(o_lo - dc1.v(OUT)[0])
 print settle_hi_mv settle_lo_mv
