@@ -1,5 +1,6 @@
 """The CFDDA sizing script: its I0 against ngspice, its comparison's tolerances, and its
 refusals of missing or garbled inputs."""
+import math
 import os
 import re
 import sys
@@ -110,6 +111,11 @@ def test_the_netlist_carries_the_sizes_file():
     tail = sizes["MPTAIL"]
     assert len(unit) == tail["series"] and all(wl(l) == (tail["w"], tail["l"]) for l in unit)
     assert len([l for l in fe if re.fullmatch(r"XUTA\d+", l[0])]) == 10
+    cascodes = sizing.load_sizes()["cascode"]
+    for name, where in (("MN6C", ["XMN6C"]), ("MPTAC", ["XMPTAC", "XMPTBC"]),
+                        ("MCP", ["XMCP"]), ("MCN", ["XMCN"])):
+        dev = cascodes[name]
+        assert [wl(l) for l in fe if l[0] in where] == [(dev["w"], dev["l"])] * len(where), name
 
 
 def test_ekv_inverse_is_continuous_where_it_switches_to_its_strong_form():
@@ -182,3 +188,174 @@ def test_offset_areas_come_from_the_sizes_file():
     d = sizes["device"]
     assert areas["MP1"] == d["MP1"]["w"] * d["MP1"]["l"] * d["MP1"]["fingers"]
     assert areas["tail A"] == 10 * areas["MP13"] / 2
+
+
+TOLERANCE_CASES = [(kind, tol) for kind, tol in sizing.CHECK_TOL.items()]
+
+
+@pytest.mark.parametrize("kind, tol", TOLERANCE_CASES)
+@pytest.mark.parametrize("sense", [1, -1])
+def test_each_new_figure_fails_just_past_its_tolerance_in_both_senses(kind, tol, sense):
+    sim = 2.0
+    step = tol * sim if kind in sizing.RELATIVE else tol
+    assert not sizing.past_tolerance(kind, sim + sense * 0.99 * step, sim)
+    assert sizing.past_tolerance(kind, sim + sense * 1.01 * step, sim)
+
+
+def test_a_factor_of_two_or_a_swapped_sign_fails_every_relative_figure():
+    for kind in sizing.RELATIVE:
+        assert sizing.past_tolerance(kind, 2.0, 1.0)
+        assert sizing.past_tolerance(kind, 0.5, 1.0)
+        assert sizing.past_tolerance(kind, -1.0, 1.0)
+
+
+def test_a_figure_that_is_not_finite_or_a_zero_reference_fails():
+    assert sizing.past_tolerance("pm", float("nan"), 60.0)
+    assert sizing.past_tolerance("ca", 1e-13, float("inf"))
+    assert sizing.past_tolerance("loss", 0.0, 0.0)
+
+
+def test_tail_loss_takes_the_larger_loss_in_either_order():
+    small, large = (2.0, 1.99), (2.0, 1.96)
+    assert sizing.tail_loss({"A": small, "B": large}) == pytest.approx(0.02)
+    assert sizing.tail_loss({"A": large, "B": small}) == pytest.approx(0.02)
+
+
+def test_mp3_margin_takes_the_least_finger_in_either_order():
+    wide, thin = (1.30, 0.30), (1.20, 0.35)
+    for fingers in ([wide, thin], [thin, wide]):
+        got = sizing.least_margin(fingers)
+        assert got["margin"] == pytest.approx(1.20 - 0.35 - 0.05)
+        assert (got["vds"], got["vdsat"]) == thin
+
+
+def test_crossover_reads_a_known_two_pole_loop():
+    # T = 1000/((1 + s/p1)(1 + s/p2)), p1 = 1 kHz, p2 = 1 MHz: |T| = 1 and the margin solved
+    def gain(f):
+        return 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6))
+    f_u, pm = sizing.crossover(gain, start=1, stop=1e9)
+    assert abs(gain(f_u)) == pytest.approx(1, abs=1e-6)
+    # well above p1, |T| = 1 gives y (1 + y) = 1 for y = (f/p2)^2
+    assert f_u == pytest.approx(1e6 * math.sqrt((math.sqrt(5) - 1) / 2), rel=2e-3)
+    assert pm == pytest.approx(180 - math.degrees(math.atan(f_u / 1e3) + math.atan(f_u / 1e6)),
+                               abs=0.01)
+
+
+def test_crossover_takes_the_last_falling_crossing_and_refuses_a_loop_without_one():
+    # falls through unity near 10 kHz, rises through it near 1 MHz, falls again near 100 MHz
+    def gain(f):
+        s = 1j * f
+        return 1e4 / s * ((1 + s / 1e5) / (1 + s / 1e7)) ** 2
+    f_u, _ = sizing.crossover(gain)
+    assert 5e7 < f_u < 2e8
+    with pytest.raises(sizing.SizingError, match="never crosses unity"):
+        sizing.crossover(lambda f: 0.5 + 0j)
+
+
+def test_ekv_forward_current_inverts_the_script_s_inverse():
+    for ic in (1e-4, 0.03, 1.0, 22.7, 1e3, 1e5):
+        assert sizing.ekv_f(sizing.ekv_finv(ic)) == pytest.approx(ic, rel=1e-9)
+
+
+def test_pair_split_is_even_at_balance_and_mirrors_with_the_sign_of_the_drive():
+    p = {"vt0": 1.0, "n": 1.5, "is": 2e-8}
+    c = corner("tt_27_3v3")
+    a, b = sizing.pair_split(p, c, 2e-6, 2, 0.0)
+    assert a == pytest.approx(1e-6, rel=1e-6) and b == pytest.approx(1e-6, rel=1e-6)
+    up = sizing.pair_split(p, c, 2e-6, 2, 0.2)
+    down = sizing.pair_split(p, c, 2e-6, 2, -0.2)
+    assert up[0] > up[1] and up == pytest.approx(down[::-1], rel=1e-6)
+    with pytest.raises(sizing.SizingError, match="cannot take"):
+        sizing.pair_split(p, c, 2e-6, 2, 50.0)
+
+
+def test_overlap_capacitance_runs_from_cgdo_to_cgdo_plus_cgdl():
+    c0, cl = 2.75e-10, 4.5e-11
+    # depleted under the overlap (gate below the diffusion) it falls towards cgdo alone
+    assert c0 < sizing.overlap_cap(c0, cl, 0.6, -3.0) < c0 + 0.25 * cl
+    assert sizing.overlap_cap(c0, cl, 0.6, 3.0) == pytest.approx(c0 + cl, rel=1e-3)
+
+
+def fake_device(nets, **op):
+    values = {q: 0.0 for q in sizing.CAPS + ["vgs", "vds"]}
+    values.update(op)
+    dev = {"path": "x", "model": sizing.MODEL["nfet"], "type": "nfet", "w": 1.0, "l": 1.0,
+           "nets": dict(zip(sizing.TERMS, nets)), "op": values,
+           "ov": dict({q: 0.0 for q in sizing.OVERLAP}, ckappas=0.6, ckappad=0.6)}
+    dev["cap"] = sizing.cap_matrix(dev)
+    return dev
+
+
+def test_net_capacitance_adds_a_gate_s_own_value_its_overlaps_and_a_drain_s_junction():
+    gate = fake_device(["x", "a", "0", "0"], cgg=20e-15, cgs=-15e-15, cgd=-1e-15, cgb=-4e-15)
+    gate["ov"].update(cgdo=1e-10, cgso=1e-10)
+    gate["cap"] = sizing.cap_matrix(gate)
+    drain = fake_device(["a", "g", "s", "0"], cdd=0.5e-15, capbd=0.4e-15)
+    assert sizing.net_cap([gate, drain], "a") == pytest.approx(20e-15 + 2e-16 + 0.9e-15)
+    # the coupling to the other net: the intrinsic cgd and the gate-drain overlap
+    assert sizing.net_cap([gate], "a", "x") == pytest.approx(-1e-15 - 1e-16)
+    cap = {"path": "c", "model": sizing.MIM, "nets": {"a": "a", "b": "0"}, "c": 1e-12}
+    assert sizing.net_cap([cap], "a") == 1e-12 and sizing.net_cap([cap], "a", "0") == -1e-12
+
+
+NETLIST_WITH_A_RESISTOR_ON_A = """
+.subckt cfdda_fe VDD VSS A X
+XM1 X A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
+XR1 A VSS VSS sky130_fd_pr__res_high_po_0p35 l=10
+.ends cfdda_fe
+"""
+
+
+def test_node_a_refuses_what_it_cannot_count_and_finds_devices_inside_subcircuits():
+    with pytest.raises(sizing.SizingError, match="xr1 on a is neither"):
+        sizing.node_devices(NETLIST_WITH_A_RESISTOR_ON_A, ["A"])
+    assert [d["path"] for d in sizing.node_devices(NETLIST_WITH_A_RESISTOR_ON_A, ["X"])] == \
+        ["xdut.xfe.xm1"]
+    with pytest.raises(sizing.SizingError, match="not one plain transistor"):
+        sizing.node_devices(NETLIST_WITH_A_RESISTOR_ON_A.replace("l=2", "l=2 m=2"), ["X"])
+    with pytest.raises(sizing.SizingError, match="no cfdda_fe subcircuit"):
+        sizing.node_devices(".subckt other A\n.ends other\n", ["A"])
+    text = open(sizing.NETLIST).read()
+    on_x = sizing.node_devices(text, ["X"])
+    assert len([d for d in on_x if d["path"].startswith("xdut.xfe.xu12_")]) == 8
+    on_a = {d["path"] for d in sizing.node_devices(text, ["A"])}
+    assert {"xdut.xfe.xmn9", "xdut.xfe.xmn6c", "xdut.xfe.xmp3_1", "xdut.xfe.xmn8"} <= on_a
+
+
+def test_overlap_values_that_are_missing_or_garbled_fail():
+    good = "overlap 0\n" + "".join(f"   {q}   1e-10\n" for q in sizing.OVERLAP)
+    assert sizing.parse_overlaps(good, 1)[0]["cgso"] == 1e-10
+    with pytest.raises(sizing.SizingError, match="device 1 lacks or garbles"):
+        sizing.parse_overlaps(good, 2)
+    with pytest.raises(sizing.SizingError, match="lacks or garbles"):
+        sizing.parse_overlaps(good.replace("cgdo   1e-10", "cgdo   ?????????"), 1)
+    with pytest.raises(sizing.SizingError, match="not finite"):
+        sizing.parse_overlaps(good.replace("cgdo   1e-10", "cgdo   nan"), 1)
+
+
+def test_sizes_file_lacking_the_cascodes_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    text = open(sizing.SIZES).read()
+    path.write_text(text[:text.index("[cascode.MN6C]")] + text[text.index("[supply]"):])
+    with pytest.raises(sizing.SizingError, match="lacks 'cascode'"):
+        sizing.load_sizes(str(path))
+
+
+def test_the_batched_injections_agree_with_one_run_each():
+    """the script's one deck a corner moves each group's gates in turn; the older path runs a
+    deck for each group"""
+    c = corner("tt_27_3v3")
+    batched = sizing.corner_run(c)["injected"]
+    single = sizing.offset_sensitivities(c)
+    for name in single:
+        assert batched[name] == pytest.approx(single[name], abs=2e-3), name
+
+
+def test_a_netlist_without_cz_or_the_miller_capacitors_fails_before_any_run():
+    text = open(sizing.NETLIST).read()
+    no_cz = "\n".join(l for l in text.splitlines() if not l.startswith("XCZ "))
+    with pytest.raises(sizing.SizingError, match="0 MIM capacitors on Z"):
+        sizing.corner_run(corner("tt_27_3v3"), no_cz)
+    no_cc = "\n".join(l for l in text.splitlines() if not l.startswith("XCC2 "))
+    with pytest.raises(sizing.SizingError, match="1 in the buffer"):
+        sizing.corner_run(corner("tt_27_3v3"), no_cc)
