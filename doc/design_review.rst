@@ -61,7 +61,7 @@ The architecture plan was reviewed once, before design work began, by three revi
      - low
      - At ss, -40 C and 3.0 V the tail had about 0 V of margin with a 1.2 V input (VSG 1.38 V against a tail knee of about 0.4 V at gm/Id 5). In addition, 200 mV of differential input steers about 86 % of a tail, not less than 60 %.
      - VREF is lowered to 0.9 V, which puts the inputs at 0.7 V to 1.1 V. The sizing script checks that each tail loses at most 1 % of its current at the top of that range, and prints the X-loop gain at ±200 mV.
-     - Covered in part: the common-mode bench and the project row tail_loss (0.21 % at ss_m40_3v0 on the schematic). The sizing script's X-loop gain at ±200 mV is not printed yet.
+     - Covered in part: the common-mode bench and the project row tail_loss (0.21 % at ss_m40_3v0 on the schematic). The sizing script prints the X-loop gain at ±200 mV at 17 corners, least 137 (ff_85_3v6_rchigh, +200 mV), held against ngspice at tt_27_3v3 within 30 %.
 
 Cases from the second review
 ----------------------------
@@ -80,7 +80,7 @@ A second reading of the plan raised four more cases. Each sets a rule that a ben
      - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The rule stands in the pending row of ``wake_time``.
    * - Phase margin is not measured at gains above 1.
      - The sizing script adds the capacitance of node A to the loop gain, and the gain bench prints the phase margin at gains 2, 4 and 8. Each must reach 45 degrees at all corners before layout starts.
-     - Covered on the schematic: the gain bench and the project row ``gain_phase_margin``, least 48.0 degrees (gain 8, ss_m40_3v0_rchigh) at 17 corners. The row stays pending for the extracted netlist. The sizing script's capacitance table is not printed yet.
+     - Covered on the schematic: the gain bench and the project row ``gain_phase_margin``, least 48.0 degrees (gain 8, ss_m40_3v0_rchigh) at 17 corners. The row stays pending for the extracted netlist. The sizing script adds node A's capacitance to its model of the X loop and prints its margin at gains 1 and 8 (53.3 degrees or more).
    * - During a supply ramp, ready can rise before OUT is valid.
      - The controller gets a supply-good input that keeps PD asserted and the ready counter cleared until VDD reaches 3.0 V. The ramp run checks that ready does not rise before OUT has settled.
      - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The project's row ``ready_after_settled`` in signoff/cfdda.toml holds it and is pending.
@@ -214,7 +214,11 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - No follower on node A; MN7 (four units of W = 5 um, L = 2 um) sits on node A itself. The
        gain bench's gain-8 margin, least 48.0 degrees at 17 corners on the schematic, with the
        slew branch's half unit on node A.
-     - The sizing script's table of node A's capacitances and |rx(fc)|.
+     - The sizing script's table of node A's capacitances (C_A 136 fF at tt_27_3v3, within
+       0.1 % of an AC reading) and \|rx(fc)\| (1.09 to 1.42 kOhm at 17 corners) shows the plan's
+       rule for rx missed at every corner: eight times \|rx(fc)\| is 8.8 to 11.4 kOhm against
+       Rf/4 = 5 kOhm, while the gain-8 margin that the rule stands for is met. The rule or the
+       sizing needs a decision in the next round.
    * - R16
      - Nothing yet.
      - The powerdown bench (plan step 4).
@@ -235,19 +239,28 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
    * - R18
      - The common-mode bench and the project row tail_loss: 0.21 % at ss_m40_3v0 on the
        schematic, against the tail's current with the inputs at VREF.
-     - The sizing script's print of the loss; the bench reads the tails by device name, which
-       the extracted netlist will not keep.
+     - The sizing script prints the loss at 17 corners (0.254 % hand, 0.208 % ngspice at
+       ss_m40_3v0). Beyond the plan's corner it passes 1 % at ss_85_3v0 (1.34 % in ngspice), where
+       CPT's diode leaves the tail cascode in triode at VREF and the units reach their knee at
+       1.1 V; the row is judged at ss_m40_3v0 only. The bench reads the tails by device name,
+       which the extracted netlist will not keep.
    * - R19
      - The project row x_loop_margin: the gain bench's Tian probe at MP4's gate, gains 1 and 8,
-       least 54.9 degrees at 17 corners on the schematic.
-     - The extracted netlist (plan step 5).
+       least 54.9 degrees at 17 corners on the schematic. The sizing script's model of the X loop
+       reads 53.3 to 56.9 degrees at gain 1 and 57.7 to 64.4 at gain 8, 0.5 to 4.9 degrees
+       below the bench, and its crossover within 3 % of a Tian probe at tt_27_3v3.
+     - The extracted netlist (plan step 5). At gain 8 the X loop crosses at only 1.7 to 2.2
+       times fc.
    * - R20
-     - Node A rests at 0.73 V (ff_85_3v6_rclow) to 0.90 V (ss_m40_3v0_rchigh) with the inputs at
-       VREF on the development bench; MP3's own margin was not printed.
-     - The sizing script's margin print with IN3 at 0.7 V, and the common-mode bench.
+     - The sizing script prints MP3's margin with IN3 at 0.7 V at 17 corners: 0.87 to 0.96 V
+       above its VDSAT plus 50 mV in ngspice (node A at 0.71 to 0.92 V), held against .op at
+       tt_27_3v3.
+     - The hand margin reads 60 to 79 mV high at the eight corners at 85 C, past the tolerance
+       that it is judged by at tt_27_3v3.
    * - R21
      - The sizing script's offset terms use the sensitivities found by injecting 1 mV at each
-       gate: the mirror's reads 2.63 a device at tt_27_3v3, against 2.72 from 2·gm_n/gm_p.
+       gate: the mirror's reads 2.63 a device at tt_27_3v3, against 2.72 from 2·gm_n/gm_p. At
+       17 corners they give σ = 3.13 to 3.56 mV (3σ 9.4 to 10.7 mV), MN8 the largest term.
      - The offset Monte Carlo (the offset bench comes with the second half of step 3).
    * - R23
      - The difference bench at 17 corners on the schematic (worst 0.531 % against 3 %), and the
