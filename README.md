@@ -64,7 +64,8 @@ common-mode and buffer benches hold the rows quiescent_current, follower_bandwid
 phase_margin, gain_error, gain_phase_margin and the project's rows x_loop_margin,
 buffer_phase_margin, slew_branch_ripple and slew_vs_hand at all 17 corners (or the corners the
 row names), and tail_loss at ss_m40_3v0 (doc/cfdda.rst). The project's row falling_edge_faster
-is not met on the schematic yet (ff_85_3v6_rclow). The block is not laid out, and its offset,
-swing, power-down and trim benches are not written yet, and the sizing script prints only part
-of what it must, so `signoff run signoff/cfdda.toml` ends SIGNOFF OPEN, with every row, cell and
-fault of its specification that is not built or not met on signoff/pending. The MIM capacitor and the xhigh_po resistor are not drawn yet.
+is not met on the schematic (0.87 at ff_85_3v6_rclow; doc/cfdda.rst, section Slew). The block
+is not laid out, and its offset, swing, PSRR, power-down and trim benches are not written yet,
+so `signoff run signoff/cfdda.toml` ends SIGNOFF OPEN, with every row, cell and fault of its
+specification that is not built or not met on signoff/pending. The MIM capacitor and the poly
+resistors (xhigh_po in the bias reference, res_high_po in the buffer) are not drawn yet.
