@@ -242,8 +242,13 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - The sizing script prints the loss at 17 corners (0.254 % hand, 0.208 % ngspice at
        ss_m40_3v0). Beyond the plan's corner it passes 1 % at ss_85_3v0 (1.34 % in ngspice), where
        CPT's diode leaves the tail cascode in triode at VREF and the units reach their knee at
-       1.1 V; the row is judged at ss_m40_3v0 only. The bench reads the tails by device name,
-       which the extracted netlist will not keep.
+       1.1 V; the row is judged at ss_m40_3v0 only. A CPT diode of W = 4 um, L = 16 um spread
+       the loss evenly (0.65 % at worst over 17 corners, common-mode bench on a development
+       copy) but left the tail units 0.11 to 0.16 V into triode at VREF, 18 to 23 % below their
+       design current (the sizing script's comparison failed), so it was not kept: at 3.0 V and
+       a 1.1 V common mode the quad, the cascode and the units do not fit together with room at
+       every corner. The bench reads the tails by device name, which the extracted netlist will
+       not keep.
    * - R19
      - The project row x_loop_margin: the gain bench's Tian probe at MP4's gate, gains 1 and 8,
        least 54.9 degrees at 17 corners on the schematic. The sizing script's model of the X loop
