@@ -41,11 +41,7 @@ foreach run 0 1 2 3
     alter VXL dc = 0.7
   end
   op
-  if $run = 0
-    let iq_ua = -i(Vdd)*1e6
-    print iq_ua
-  end
-  if $run = 1
+  if $run < 2
     let iq_ua = -i(Vdd)*1e6
     print iq_ua
   end

@@ -346,13 +346,14 @@ def ekv_finv(ic):
 
 
 def hand_device(p, current, corner):
-    """VGS and gm of a device at a current (EKV), and its square-law gm"""
+    """VGS, gm and VDSAT of a device at a current (EKV), and its square-law gm"""
     u = ut(corner)
     ic = current / p["is"]
     vgs = p["vt0"] + p["n"] * u * ekv_finv(ic)
     gm = current / (p["n"] * u) / (0.5 + math.sqrt(0.25 + ic))
     gm_sq = current / (p["n"] * u * math.sqrt(ic))
-    return {"ic": ic, "vgs": vgs, "gm": gm, "gm_sq": gm_sq}
+    vdsat = 2 * u * math.sqrt(ic + 0.25) + 3 * u
+    return {"ic": ic, "vgs": vgs, "gm": gm, "gm_sq": gm_sq, "vdsat": vdsat}
 
 
 def resistor(corner, rb, current=0.5e-6):
@@ -1070,15 +1071,17 @@ def hand_front_end(corner, sizes, i0, run):
 
     # MP3 with IN3 at 0.7 V: node A at MN7's VGS, TB one VSG above IN3; EKV VDSAT
     vtb = CM_LOW + vsg3
-    ic3 = i3_rest / quad["fingers"] / p_quad["is"]
-    vdsat = 2 * u * math.sqrt(ic3 + 0.25) + 3 * u
+    h3 = hand_device(p_quad, i3_rest / quad["fingers"], corner)
+    vdsat = h3["vdsat"]
     return {"ca": c_a, "cx": c_x, "c_atb": c_atb, "fc": fc, "nb_c": nb_c, "lam_u": lam_u,
             "levels": {"va": va, "v_cn": v_cn, "v_m6": v_m6, "lam3": lam3, "lam_s": lam_s,
-                       "lam_c": lam_c, "r_up": rest["r_up"], "r_down": rest["r_down"]}, "gm_in": rest["gm_in"],
-            "gm7": gm7, "ic7": h7["ic"], "square7": h7["gm_sq"] / h7["gm"], "ra": rest["ra"], "rx": rx, "gain": gain, "ugf": {1: ugf1, 8: ugf8},
-            "pm": {1: pm1, 8: pm8}, "model": model, "tails": tails, "loss": loss,
-            "v_cpt": v_cpt, "mp3": {"va": va, "vtb": vtb, "vds": vtb - va, "vdsat": vdsat,
-                                    "margin": vtb - va - vdsat - MP3_MARGIN, "ic": ic3}}
+                       "lam_c": lam_c, "r_up": rest["r_up"], "r_down": rest["r_down"]},
+            "gm_in": rest["gm_in"], "gm7": gm7, "ic7": h7["ic"],
+            "square7": h7["gm_sq"] / h7["gm"], "ra": rest["ra"], "rx": rx, "gain": gain,
+            "ugf": {1: ugf1, 8: ugf8}, "pm": {1: pm1, 8: pm8}, "model": model, "tails": tails,
+            "loss": loss, "v_cpt": v_cpt,
+            "mp3": {"va": va, "vtb": vtb, "vds": vtb - va, "vdsat": vdsat,
+                    "margin": vtb - va - vdsat - MP3_MARGIN, "ic": h3["ic"]}}
 
 
 def tian(name, probe_v, probe_i, node, sweep, cross=True):
@@ -1192,12 +1195,6 @@ def cap_parts(dev, net):
     intrinsic = net_cap([bare], net)
     overlap = net_cap([no_junction], net) - intrinsic
     return intrinsic, overlap, full - intrinsic - overlap
-
-
-def least(values):
-    """the least of a corner's figures, with its key"""
-    key = min(values, key=lambda k: values[k])
-    return key, values[key]
 
 
 def main(argv=None):
