@@ -39,6 +39,20 @@ check-layout: gds
 sizing: $(VENV)/ready
 	$(PY) design/cfdda/sizing.py
 
+# the offset bench under 500 mismatch samples at tt_27_3v3 and ss_m40_3v0, outside CI (design
+# review R5); each corner's figures go to build/mc500/CORNER.txt (doc/cfdda.rst, section Offset)
+MC500_CORNERS := tt_27_3v3 ss_m40_3v0
+mc500: $(VENV)/ready
+	@mkdir -p build/mc500
+	@for c in $(MC500_CORNERS); do \
+	    signoff sim signoff/cfdda.toml offset --schematic --samples 500 --corner $$c \
+	        > build/mc500/$$c.signoff.txt || exit 1; \
+	    tail -n 3 build/mc500/$$c.signoff.txt; \
+	    $(PY) design/cfdda/mcstats.py build/signoff/cfdda.sim.offset/spec/offset vos_mv \
+	        --corner $$c --samples 500 > build/mc500/$$c.txt || exit 1; \
+	    cat build/mc500/$$c.txt; \
+	done
+
 # each step prints its wall time, for the CI log; a failing step stops make
 timed = @start=$$(date +%s) && $(1) && echo "wall time $$(( $$(date +%s) - start )) s: $(1)"
 
@@ -54,4 +68,4 @@ test: all
 clean:
 	rm -rf build
 
-.PHONY: all gds decks check-layout sizing test clean
+.PHONY: all gds decks check-layout sizing mc500 test clean

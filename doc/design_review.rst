@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed once, before design work began, by three reviewers who each looked for one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 and 2 of the plan's order of work (Foundation, and Matching primitives and ``aucor check``) are built so far, so for most rows that column also names the later step that builds the test.
+The architecture plan was reviewed once, before design work began, by three reviewers who each looked for one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 to 3 of the plan's order of work (Foundation; Matching primitives and ``aucor check``; CFDDA sizing and schematic, every bench on the schematic) are built so far, apart from the benches that need the control logic of step 4, so for the other rows that column also names the later step that builds the test. The trim bench and the 500-sample run, which the plan puts in steps 4 and 6, are built already.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The architecture plan was reviewed once, before design work began, by three revi
      - high
      - With OUT wired directly to X (no Rf), the current-feedback crossover rises above 4 MHz and node A acts as a second integrator, so the loop oscillates. A DC sweep still converges and shows a clean gain error, which hides the fault.
      - All benches keep Rf = 20 kOhm between OUT and X, and the difference sweep is run in the follower set-up.
-     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.0012 mV of the DC value 15 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at every corner, 26.8 % to 1762 %. Trim code 0 is run with the trim bench, which is not built yet.
+     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.0012 mV of the DC value 15 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at every corner, 15.5 % to 911 % (26.8 % to 1762 % before the option noopiter; doc/cfdda.rst, section Models). The trim bench runs code 0 at all 17 corners with the same Rf (its loop margin reads 59.6 degrees or more).
    * - R2
      - high
      - In the follower, X tracks OUT to within 30 mV and leaves the range of the input pairs beyond about 0.28 V of differential input. The swing figures then depend on the sign of random mismatch and on gmin. At ff, 85 C and 3.6 V the highest OUT was 1.78 V with an ideal buffer and 1.40 V with MN6 made 1 % narrow.
      - Swing is measured in the non-inverting set-up with Rf = 20 kOhm and a gain of 12 or more, IN1 at VREF ± 0.2 V and a 100 kOhm load.
-     - The swing bench at all 17 corners. Outside CI the same bench is run with MN6 at ±1 % and with gmin at 1e-12 and at 1e-15, and the figure must move by less than 10 mV. Not built yet. Step 3 (CFDDA sizing and schematic, every bench on the schematic) builds it.
+     - Covered on the schematic: the swing bench (Rf = 20 kOhm, Rg = 1.3 kOhm, a gain of 16.4, so that OUT saturates at 3.6 V too) at all 17 corners reads high_headroom_v 57.7 mV and low_headroom_v 12.6 mV at worst against 300 mV, with X within 1.028 to 1.065 V and at 0.7007 V. Outside CI, design/cfdda/swing_study.py reruns it with MN6 1 % narrow and 1 % wide and with gmin at 1e-12 and 1e-15: every figure moves by less than 0.06 mV against 10 mV (doc/cfdda.rst, section Output swing).
    * - R3
      - high
      - An end dummy tied to a rail inside a source-tied input-pair well forward-biases the well. At ff, 85 C and 3.6 V one such dummy made a 2 uA pair draw 20.4 uA, and 20.3 uA with PD asserted, so both current rows fail. The first form of ``aucor check`` would have passed it.
@@ -31,12 +31,12 @@ The architecture plan was reviewed once, before design work began, by three revi
      - high
      - The current budget counted one class-AB replica branch at 1 uA, but the floating control needs two stacks carrying I_SB each (4 uA). It also assumed a PTAT spread of -40 % to +60 %, while the reference in the kit follows 1/R (a factor of 0.68 to 1.40) and 220 kOhm gives 0.39 uA rather than 0.5 uA. With those numbers the fourfold I_SB fault broke the 30 uA row at no corner.
      - Each stack is budgeted at I_SB (17.9 uA at tt, about 25 uA worst case) and R is chosen by simulation (about 172 kOhm). The sizing script prints the supply current at all 17 corners, clean and with the I_SB source widened fourfold, and requires 10 % of margin on both sides of 30 uA.
-     - Covered in part: tests/test_sizing.py compares the sizing script's I0 with ngspice to within 10 % at tt_27_3v3, ff_85_3v6_rclow and ss_m40_3v0_rchigh (the script reads 2.5 % at worst over 17 corners). The script prints the supply current at 17 corners from the budget, clean (within 4.8 % of ngspice), with the I_SB source widened fourfold (past 33 uA at the seven hot corners, 45.3 uA at worst) and at code 7 (29.5 uA at worst, ff_85_3v6_rclow). The I_SB ``[[fault]]`` entry is not built yet. The kit's I0 spread is 0.65 to 1.47 of tt, not 0.68 to 1.40 (doc/cfdda.rst, section Bias reference), and the buffer's stacks now carry I_SB/2 each (section Findings while building step 3).
+     - Covered in part: tests/test_sizing.py compares the sizing script's I0 with ngspice to within 10 % at tt_27_3v3, ff_85_3v6_rclow and ss_m40_3v0_rchigh (the script reads 2.5 % at worst over 17 corners). The script prints the supply current at 17 corners from the budget, clean (within 4.8 % of ngspice), with the I_SB source widened fourfold (past 33 uA at the seven hot corners, 45.3 uA at worst) and at code 7 (29.5 uA at worst, ff_85_3v6_rclow). The fault ``isb_source_widened`` draws every I_SB unit source four times as wide and fails spec:quiescent_current on the schematic at 9 of 17 corners (48.4 uA at ff_85_3v6_rclow, 32.7 uA at tt_27_3v3), and the trim bench reads 29.69 uA at code 7 at ff_85_3v6_rclow, under the project row trim_quiescent_current's 30 uA. The kit's I0 spread is 0.65 to 1.47 of tt, not 0.68 to 1.40 (doc/cfdda.rst, section Bias reference), and the buffer's stacks now carry I_SB/2 each (section Findings while building step 3).
    * - R5
      - medium
      - The offset budget took half of the mirror term (2·(gm_n/gm_p)·σ(ΔVT)) and half of the tail term (ΔI_T over the gm of one device), and left out the X-stage copies, which reach the output through Rf. Corrected, 3σ plus systematic offset came to 12.8 to 13.7 mV against 15 mV, so a 40-sample fixed-seed run would pass or fail by chance. Halving both W and L of MP1 would not break the row either.
      - Quad W = L = 14 um, tails W = L = 20 um, mirror WL = 400 um², and X-stage copies built from unit fingers in common-centroid arrays, with all terms in the budget. The shrink fault halves W of MP1 and keeps L.
-     - Covered in part: tests/test_sizing.py puts 1 mV in series with the gates of each quad device, each mirror device, each tail and each X-stage copy and holds the follower's output shift to the sizing script's hand coefficient within 35 % (they agree within 12 % at tt_27_3v3; the mirror's coefficient is 2·gm_n/gm_p, as this row says). The script's budget from the injected terms reads σ = 3.31 mV, 3σ = 9.9 mV at tt_27_3v3 without the buffer, the bias and systematic offset. ``make mc500`` at tt and ss_m40_3v0, compared with the 40-sample figure and the σ from the script. Not built yet, step 6 (Views, the 500-sample run and the corner-crossing study).
+     - Covered in part: tests/test_sizing.py puts 1 mV in series with the gates of each quad device, each mirror device, each tail and each X-stage copy and holds the follower's output shift to the sizing script's hand coefficient within 35 % (they agree within 12 % at tt_27_3v3; the mirror's coefficient is 2·gm_n/gm_p, as this row says). The script's budget from the injected terms reads σ = 3.31 mV, 3σ = 9.9 mV at tt_27_3v3 without the buffer, the bias and systematic offset. Covered on the schematic: the offset bench under 40 samples meets offset_3sigma at tt_27_3v3, ss_m40_3v0 and ff_85_3v6 (worst -14.14 mV at ff_85_3v6, σ 4.18 to 4.24 mV), and ``make mc500`` reads σ = 3.63 mV at tt_27_3v3 and 3.62 mV at ss_m40_3v0 (means -0.90 and -0.59 mV, 3σ figures -11.79 and -11.45 mV) against 4.21 and 4.18 mV from 40 samples and 3.31 and 3.33 mV from the sizing script; doc/cfdda.rst, section Offset, takes the three σ figures apart. The fault ``quad_device_shrunk`` halves W of MP1 and keeps L, and fails offset_3sigma at every corner (mean 103.6 to 182.2 mV).
    * - R6
      - medium
      - With only PD and TRIM[2:0], the Verilog controller could not order power-up (reference first, then output stage). The output pair left its rails while I0 was still zero, and a running trim change from 3 to 4 could pass through 0 or 7 when the bits skew.
@@ -56,7 +56,7 @@ The architecture plan was reviewed once, before design work began, by three revi
      - low
      - No row limited the phase margin, and the bandwidth row is only a minimum, so a follower that peaks or is barely stable would pass.
      - A locked row requires a follower phase margin of at least 45 degrees at all corners with the default code. The project also holds all trim codes to 45 degrees as a goal.
-     - The loop measurement with a Tian probe in the follower bench. Not built yet, step 3 (CFDDA sizing and schematic, every bench on the schematic). The trim bench at ss_m40_3v0_rchigh with code 0. Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches).
+     - Covered on the schematic: the follower bench's Tian probe holds phase_margin at 17 corners (65.6 degrees at worst), and the trim bench measures the same loop at every code 0 to 7 at 17 corners for the project row trim_phase_margin: 59.6 degrees at worst, code 0 at ss_m40_3v0_rchigh. No code misses the goal.
    * - R10
      - low
      - At ss, -40 C and 3.0 V the tail had about 0 V of margin with a 1.2 V input (VSG 1.38 V against a tail knee of about 0.4 V at gm/Id 5). In addition, 200 mV of differential input steers about 86 % of a tail, not less than 60 %.
@@ -158,7 +158,7 @@ below. doc/cfdda.rst gives the runs.
        I_SB/2 through half-width devices, which gives back 2.0 uA at tt (3.0 uA at
        ff_85_3v6_rclow) with the output pair's standby current unchanged.
      - The block draws 18.3 uA at tt_27_3v3 and 27.2 uA at ff_85_3v6_rclow at code 4 on the
-       schematic, without the OK detector, which is still to come; code 7 and the widened I_SB source are not yet run. A reference with a smaller
+       schematic, without the OK detector, which is still to come; code 7 draws 29.69 uA there (trim bench) and the widened I_SB source 48.4 uA (fault isb_source_widened). A reference with a smaller
        spread stays one of the plan's levers.
    * - The buffer's xhigh_po nulling resistors made ngspice's operating point fail (an overflow
        in the resistor model's voltage coefficient) in 6 of 17 runs of the difference bench and
@@ -266,14 +266,14 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - The sizing script's offset terms use the sensitivities found by injecting 1 mV at each
        gate: the mirror's reads 2.63 a device at tt_27_3v3, against 2.72 from 2·gm_n/gm_p. At
        17 corners they give σ = 3.13 to 3.56 mV (3σ 9.4 to 10.7 mV), MN8 the largest term.
-     - The offset Monte Carlo (the offset bench comes with the second half of step 3).
+     - Covered: the offset bench under 40 and 500 samples; the 500-sample σ reads 1.10 times the script's at tt_27_3v3, which doc/cfdda.rst, section Offset, takes apart (devices the script does not split, the draws of the seeds, the non-linear response).
    * - R23
      - The difference bench at 17 corners on the schematic (worst 0.531 % against 3 %), and the
        hand check with ±3σ of tail and mirror imbalance at tt_27_3v3, ss_m40_3v0 and ff_85_3v6:
        worst 1.68 % with both at -3σ at ss_m40_3v0, after a squarer quad (4/20), a 10/40 mirror,
        tails of four times the area and a lower CPT. The first point read 14.2 % there; doc/cfdda.rst lists
        the three attempts.
-     - The row gain_error_mismatch (40 Monte Carlo samples) comes with the offset benches.
+     - Covered on the schematic as well: the project row gain_error_mismatch holds mean + 3σ of the difference bench's gain error under 40 samples at tt_27_3v3, ss_m40_3v0 and ff_85_3v6 to 3 %: 0.96 % at tt_27_3v3, 1.44 % at ss_m40_3v0 and 0.96 % at ff_85_3v6 (doc/cfdda.rst, section Gain error under mismatch). Open: the extracted netlist.
    * - R24
      - The buffer bench and its row buffer_phase_margin (least 55.2 degrees, at rest and under
        the gain-8 load near the top and the bottom of the range); every loop bench uses the real
@@ -283,4 +283,4 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - The block meets every row that has a bench at 17 corners on the schematic, at 18.3 uA
        (tt) to 27.2 uA (ff_85_3v6_rclow), with 48.0 degrees at gain 8 at ss_m40_3v0_rchigh,
        except falling_edge_faster (R17, R25 above).
-     - The gain error under mismatch (R23), the slew branch and the benches still to come.
+     - The slew branch (falling_edge_faster, R17, R25), the power-down and wake-up benches still to come, and the extracted netlist. The offset, swing, trim and mismatch rows hold on the schematic.

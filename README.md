@@ -60,12 +60,19 @@ failed stands on signoff/pending, which `make test` prints.
 cells/library.py, with the three planted layout faults (a pair's end dummy deleted, the dummy
 beside a mirror's diode deleted, a guard ring cut) each caught by `make check-layout`. The CFDDA exists as a transistor schematic of kit devices,
 design/cfdda/cfdda.spice, typed by hand. On that schematic the follower, gain, difference, step,
-common-mode and buffer benches hold the rows quiescent_current, follower_bandwidth,
-phase_margin, gain_error, gain_phase_margin and the project's rows x_loop_margin,
-buffer_phase_margin, slew_branch_ripple and slew_vs_hand at all 17 corners (or the corners the
-row names), and tail_loss at ss_m40_3v0 (doc/cfdda.rst). The project's row falling_edge_faster
-is not met on the schematic (0.87 at ff_85_3v6_rclow; doc/cfdda.rst, section Slew). The block
-is not laid out, and its offset, swing, PSRR, power-down and trim benches are not written yet,
-so `signoff run signoff/cfdda.toml` ends SIGNOFF OPEN, with every row, cell and fault of its
-specification that is not built or not met on signoff/pending. The MIM capacitor and the poly
+common-mode, buffer, offset, swing and trim benches hold the rows quiescent_current,
+follower_bandwidth, phase_margin, gain_error, gain_phase_margin, swing_high, swing_low and
+the project's rows x_loop_margin, buffer_phase_margin, slew_branch_ripple, slew_vs_hand,
+trim_phase_margin and trim_quiescent_current at all 17 corners (or the corners the row
+names), tail_loss at ss_m40_3v0, and offset_3sigma and the project's gain_error_mismatch
+under 40 mismatch samples at tt_27_3v3, ss_m40_3v0 and ff_85_3v6 (doc/cfdda.rst). The faults
+quad_device_shrunk and isb_source_widened are caught on the schematic. The project's row
+falling_edge_faster is not met on the schematic (0.87 at ff_85_3v6_rclow; doc/cfdda.rst,
+section Slew), and the stretch row trim_tracking reads -42 % to +147 % against ±30 % (section
+Trim codes). The block is not laid out, and its power-down bench, OK detector and controller
+are not written yet, so `signoff run signoff/cfdda.toml` ends SIGNOFF OPEN, with every row,
+cell and fault of its specification that is not built or not met on signoff/pending.
+`make mc500` runs the offset bench under 500 mismatch samples at tt_27_3v3 and ss_m40_3v0,
+outside CI, and `python design/cfdda/swing_study.py` the swing bench's sensitivity to MN6 and
+gmin (doc/cfdda.rst, sections Offset and Output swing). The MIM capacitor and the poly
 resistors (xhigh_po in the bias reference, res_high_po in the buffer) are not drawn yet.
