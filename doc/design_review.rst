@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed once, before design work began, by three reviewers who each looked for one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 to 3 of the plan's order of work (Foundation; Matching primitives and ``aucor check``; CFDDA sizing and schematic, every bench on the schematic) are built so far, apart from the benches that need the control logic of step 4, so for the other rows that column also names the later step that builds the test. The trim bench and the 500-sample run, which the plan puts in steps 4 and 6, are built already.
+The document Design review of the plan records one review of the architecture plan, made before design work began, that looked for three kinds of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 and 2 of the plan's order of work (Foundation; Matching primitives and ``aucor check``) are built, and of step 3 (CFDDA sizing and schematic, every bench on the schematic) every bench except those that need the control logic of step 4 (power-down and wake-up); for the rows not covered yet, that column names the step that builds the test. The static trim bench (the plan's trim bench drives the codes through the controller of step 4) and the 500-sample run of step 6 are built already.
 
 .. list-table::
    :header-rows: 1

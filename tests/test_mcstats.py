@@ -10,14 +10,36 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "design", "cfdda"))
 import mcstats  # noqa: E402
 
-CASES = os.path.join(ROOT, "tests", "cases", "mcstats")
+CASES_FILE = os.path.join(ROOT, "tests", "cases", "mcstats_cases.txt")
 
 
-def run(case, samples):
-    return mcstats.stats(mcstats.sample_values(os.path.join(CASES, case), "vos_mv", "c", samples))
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    """The written cases, each sample's log put where signoff sim leaves it:
+    CASE/c_sample_K/run.log"""
+    root = tmp_path_factory.mktemp("mcstats")
+    logs = {}
+    with open(CASES_FILE) as f:
+        for line in f:
+            if line.startswith("== "):
+                case, k = line.split()[1:]
+                logs[root / case / f"c_sample_{k}"] = []
+            elif not line.startswith("#"):
+                logs[list(logs)[-1]].append(line)
+    for folder, lines in logs.items():
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("".join(lines))
+    return root
 
 
-def test_four_samples_against_the_hand_figures():
+@pytest.fixture
+def run(cases):
+    def run(case, samples):
+        return mcstats.stats(mcstats.sample_values(str(cases / case), "vos_mv", "c", samples))
+    return run
+
+
+def test_four_samples_against_the_hand_figures(run):
     # 1, 2, 3, 4: mean 2.5, sample sigma sqrt(5/3) = 1.29099, mean + 3 sigma = 6.37298
     s = run("hand", 4)
     assert s["n"] == 4
@@ -28,7 +50,7 @@ def test_four_samples_against_the_hand_figures():
     assert s["worst"] == pytest.approx(6.372983, abs=1e-6)
 
 
-def test_the_greater_side_is_picked_in_both_orders():
+def test_the_greater_side_is_picked_in_both_orders(run):
     assert run("negative", 4)["worst"] == pytest.approx(-6.372983, abs=1e-6)
     assert mcstats.stats([1.0, 2.0, 3.0, 4.0])["worst"] > 0
     assert mcstats.stats([4.0, 3.0, 2.0, 1.0])["worst"] > 0
@@ -50,19 +72,19 @@ def test_sigma_is_the_sample_sigma_not_the_population_one():
     ("inf", 2, "not finite"),
     ("hand", 1, "at least two"),
 ])
-def test_bad_sample_logs_fail(case, samples, words):
+def test_bad_sample_logs_fail(run, case, samples, words):
     with pytest.raises(mcstats.StatsError, match=words):
         run(case, samples)
 
 
-def test_the_command_fails_with_exit_1_on_a_missing_folder(capsys):
-    rc = mcstats.main([os.path.join(CASES, "nokit"), "vos_mv", "--corner", "c", "--samples", "2"])
+def test_the_command_fails_with_exit_1_on_a_missing_folder(cases, capsys):
+    rc = mcstats.main([str(cases / "nokit"), "vos_mv", "--corner", "c", "--samples", "2"])
     assert rc == 1
     assert "no such log" in capsys.readouterr().err
 
 
-def test_the_command_prints_the_hand_case(capsys):
-    rc = mcstats.main([os.path.join(CASES, "hand"), "vos_mv", "--corner", "c", "--samples", "4"])
+def test_the_command_prints_the_hand_case(cases, capsys):
+    rc = mcstats.main([str(cases / "hand"), "vos_mv", "--corner", "c", "--samples", "4"])
     assert rc == 0
     out = capsys.readouterr().out
     assert "4 samples: mean 2.5000, sigma 1.2910" in out

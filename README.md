@@ -70,8 +70,10 @@ quad_device_shrunk and isb_source_widened are caught on the schematic. The proje
 falling_edge_faster is not met on the schematic (0.87 at ff_85_3v6_rclow; doc/cfdda.rst,
 section Slew), and the stretch row trim_tracking reads -42 % to +147 % against ±30 % (section
 Trim codes). The block is not laid out, and its power-down bench, OK detector and controller
-are not written yet, so `signoff run signoff/cfdda.toml` ends SIGNOFF OPEN, with every row,
-cell and fault of its specification that is not built or not met on signoff/pending.
+are not written yet, and the sizing script does not yet print the off device's current at
+±200 mV, the OK detector's trip point or the leakage of the off devices, so `signoff run
+signoff/cfdda.toml` ends SIGNOFF OPEN, with every row, cell and fault of its specification
+that is not built or not met on signoff/pending.
 `make mc500` runs the offset bench under 500 mismatch samples at tt_27_3v3 and ss_m40_3v0,
 outside CI, and `python design/cfdda/swing_study.py` the swing bench's sensitivity to MN6 and
 gmin (doc/cfdda.rst, sections Offset and Output swing). The MIM capacitor and the poly
