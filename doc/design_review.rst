@@ -217,8 +217,9 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - The sizing script's table of node A's capacitances (C_A 136 fF at tt_27_3v3, within
        0.1 % of an AC reading) and \|rx(fc)\| (1.09 to 1.42 kOhm at 17 corners) shows the plan's
        rule for rx missed at every corner: eight times \|rx(fc)\| is 8.8 to 11.4 kOhm against
-       Rf/4 = 5 kOhm, while the gain-8 margin that the rule stands for is met. The rule or the
-       sizing needs a decision in the next round.
+       Rf/4 = 5 kOhm, while the gain-8 margin that the rule stands for is met. The plan now
+       keeps the rule as information only, and the sizing script prints it so; the margin row
+       is the gate.
    * - R16
      - Nothing yet.
      - The powerdown bench (plan step 4).

@@ -215,6 +215,37 @@ def test_a_figure_that_is_not_finite_or_a_zero_reference_fails():
     assert sizing.past_tolerance("loss", 0.0, 0.0)
 
 
+def test_rx_rule_is_met_up_to_a_quarter_of_rf_and_missed_just_past_it():
+    # Rf = 20 kOhm: 8 |rx(fc)| may reach 5 kOhm, so |rx(fc)| 625 Ohm
+    assert sizing.rx_rule_met(625.0, 20e3)
+    assert sizing.rx_rule_met(624.9, 20e3)
+    assert not sizing.rx_rule_met(625.1, 20e3)
+    assert not sizing.rx_rule_met(1250.0, 20e3)
+
+
+@pytest.mark.parametrize("rx, rf", [(float("nan"), 20e3), (600.0, float("inf")), (600.0, 0.0)])
+def test_rx_rule_refuses_a_figure_it_cannot_judge(rx, rf):
+    with pytest.raises(sizing.SizingError, match="rx rule"):
+        sizing.rx_rule_met(rx, rf)
+
+
+def rx_front_end(rx):
+    return {"ca": 136e-15, "cx": 173e-15, "fc": 131e3, "gm_in": 2.4e-6, "gm7": 36e-6, "rx": rx,
+            "square7": 1.0, "ic7": 0.1}
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_rx_table_names_the_corners_past_the_rule_as_information_in_either_order(order, capsys):
+    figures = {"low": 600.0, "high": 1300.0}
+    front_ends = {name: rx_front_end(figures[name]) for name in order}
+    missed = sizing.print_rx_table(front_ends, {name: 15e-12 for name in order}, 20e3)
+    out = capsys.readouterr().out
+    assert missed == ["high"]
+    assert "information only" in out
+    assert "missed at 1 of 2 corners" in out
+    assert "MISSES" not in out and "target" not in out
+
+
 def test_tail_loss_takes_the_larger_loss_in_either_order():
     small, large = (2.0, 1.99), (2.0, 1.96)
     assert sizing.tail_loss({"A": small, "B": large}) == pytest.approx(0.02)

@@ -73,7 +73,12 @@ Trim codes). The block is not laid out, and its power-down bench, OK detector an
 are not written yet, and the sizing script does not yet print the off device's current at
 ±200 mV, the OK detector's trip point or the leakage of the off devices, so `signoff run
 signoff/cfdda.toml` ends SIGNOFF OPEN, with every row, cell and fault of its specification
-that is not built or not met on signoff/pending.
+that is not built or not met on signoff/pending. The CFDDA's hand-over views (symbol, LEF,
+Verilog-A model and its comparison with the transistor netlist, datasheet), its corner-crossing
+study and the next release's three blocks have rows there too, under the project's own keys
+that the file's header explains. No check of signoff can hold them, so they are 'tool:' rows,
+and tests/test_pending.py fails while one is missing and its view or block does not exist, or
+while one is listed and it does.
 `make mc500` runs the offset bench under 500 mismatch samples at tt_27_3v3 and ss_m40_3v0,
 outside CI, and `python design/cfdda/swing_study.py` the swing bench's sensitivity to MN6 and
 gmin (doc/cfdda.rst, sections Offset and Output swing). The MIM capacitor and the poly
