@@ -213,13 +213,14 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
    * - R15, R22
      - No follower on node A; MN7 (four units of W = 5 um, L = 2 um) sits on node A itself. The
        gain bench's gain-8 margin, least 48.0 degrees at 17 corners on the schematic, with the
-       slew branch's half unit on node A.
-     - The sizing script's table of node A's capacitances (C_A 136 fF at tt_27_3v3, within
-       0.1 % of an AC reading) and \|rx(fc)\| (1.09 to 1.42 kOhm at 17 corners) shows the plan's
-       rule for rx missed at every corner: eight times \|rx(fc)\| is 8.8 to 11.4 kOhm against
-       Rf/4 = 5 kOhm, while the gain-8 margin that the rule stands for is met. The plan now
-       keeps the rule as information only, and the sizing script prints it so; the margin row
-       is the gate.
+       slew branch's half unit on node A. The sizing script's table of node A's capacitances
+       (C_A 136 fF at tt_27_3v3, within 0.1 % of an AC reading) and \|rx(fc)\| (1.09 to
+       1.42 kOhm at 17 corners) shows the plan's rule for rx missed at every corner: eight times
+       \|rx(fc)\| is 8.8 to 11.4 kOhm against Rf/4 = 5 kOhm, while the gain-8 margin that the
+       rule stands for is met. The plan keeps the rule as information only, the sizing script
+       prints it so, and the margin row is the gate.
+     - The gain-8 margin has 3 degrees to spare at ss_m40_3v0_rchigh, less than node A's layout
+       capacitance will take (plan, sections Node A in layout and A flatter bias reference).
    * - R16
      - Nothing yet.
      - The powerdown bench (plan step 4).
