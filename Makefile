@@ -39,6 +39,11 @@ check-layout: gds
 sizing: $(VENV)/ready
 	$(PY) design/cfdda/sizing.py
 
+# the bias reference alone at 17 corners, outside CI: start-up from PD, power-down current, VDD
+# ramps of 1 ms and 10 ms, and the CTAT branch's loop margin (doc/cfdda.rst, section Bias reference)
+bias-study: $(VENV)/ready
+	$(PY) design/cfdda/bias_study.py
+
 # the offset bench under 500 mismatch samples at tt_27_3v3 and ss_m40_3v0, outside CI (design
 # review R5); each corner's figures go to build/mc500/CORNER.txt (doc/cfdda.rst, section Offset)
 MC500_CORNERS := tt_27_3v3 ss_m40_3v0
@@ -68,4 +73,4 @@ test: all
 clean:
 	rm -rf build
 
-.PHONY: all gds decks check-layout sizing mc500 test clean
+.PHONY: all gds decks check-layout sizing bias-study mc500 test clean

@@ -23,7 +23,78 @@ def test_i0_from_the_script_is_within_10_percent_of_ngspice(name):
     c = corner(name)
     hand, _, _ = sizing.hand_i0(c, sizing.load_sizes())
     sim = sizing.ngspice_i0(c)
-    assert abs(hand - sim) <= 0.10 * sim, (hand, sim)
+    assert not sizing.i0_past_tolerance(hand, sim), (hand, sim)
+
+
+def test_the_hand_slope_of_i0_over_temperature_matches_ngspice_at_tt():
+    """the reference's temperature slope, hand against a second simulation, at one pair"""
+    names = ["tt_m40_3v0", "tt_85_3v0"]
+    sizes = sizing.load_sizes()
+    hand = {n: sizing.hand_i0(corner(n), sizes)[0] for n in names}
+    sim = {n: sizing.ngspice_i0(corner(n)) for n in names}
+    [(cold, hot, h, s, bad)] = sizing.slope_rows([tuple(names)], hand, sim)
+    assert not bad, (h, s)
+    # the design's slope: I0 rises from -40 C to 85 C, by much less than the PTAT 1.57 times
+    assert 1.05 < s < 1.3
+
+
+@pytest.mark.parametrize("hand, sim, past", [
+    (1.0999, 1.0, False), (1.1001, 1.0, True), (0.9001, 1.0, False), (0.8999, 1.0, True),
+    (2.0, 1.0, True), (0.5, 1.0, True), (-1.0, 1.0, True), (float("nan"), 1.0, True),
+    (1.0, 0.0, True),
+])
+def test_i0_tolerance_catches_a_factor_of_two_and_holds_its_edges(hand, sim, past):
+    assert sizing.i0_past_tolerance(hand * 1e-6, sim * 1e-6) == past
+
+
+PAIR_CORNERS = {
+    "tt_cold": {"process": "tt", "vdd": 3.0, "temp": -40},
+    "tt_hot": {"process": "tt", "vdd": 3.0, "temp": 85},
+    "ss_cold_low": {"process": "ss", "vdd": 3.0, "temp": -40, "res": "low", "cap": "low"},
+    "ss_cold": {"process": "ss", "vdd": 3.0, "temp": -40},
+    "ss_hot": {"process": "ss", "vdd": 3.0, "temp": 85},
+    "ff_a": {"process": "ff", "vdd": 3.6, "temp": 85},
+    "ff_b": {"process": "ff", "vdd": 3.6, "temp": 85},
+    "ff_c": {"process": "ff", "vdd": 3.6, "temp": -40},
+}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_temperature_pairs_take_corners_that_differ_only_in_temperature(reverse):
+    items = list(PAIR_CORNERS.items())
+    corners = dict(reversed(items) if reverse else items)
+    pairs = sorted(sizing.temperature_pairs(corners))
+    # a lone resistor corner and a group of three give no pair; the colder comes first
+    assert pairs == [("ss_cold", "ss_hot"), ("tt_cold", "tt_hot")]
+
+
+SLOPE_SIM = {"tt_cold": 0.50e-6, "tt_hot": 0.58e-6}
+
+
+def test_the_slope_check_passes_the_same_slope_and_holds_its_edges():
+    pair = [("tt_cold", "tt_hot")]
+    assert not sizing.slope_rows(pair, SLOPE_SIM, SLOPE_SIM)[0][4]
+    slope = 0.58 / 0.50
+    for factor, past in ((1.0499, False), (1.0501, True), (0.9501, False), (0.9499, True)):
+        hand = {"tt_cold": 0.50e-6, "tt_hot": 0.50e-6 * slope * factor}
+        assert sizing.slope_rows(pair, hand, SLOPE_SIM)[0][4] == past, factor
+
+
+def test_the_slope_check_catches_a_swapped_temperature_slope():
+    hand = {"tt_cold": SLOPE_SIM["tt_hot"], "tt_hot": SLOPE_SIM["tt_cold"]}
+    [(_, _, h, s, bad)] = sizing.slope_rows([("tt_cold", "tt_hot")], hand, SLOPE_SIM)
+    assert bad and h < 1 < s
+
+
+def test_the_slope_check_catches_a_factor_of_two_at_one_end():
+    hand = {"tt_cold": SLOPE_SIM["tt_cold"], "tt_hot": 2 * SLOPE_SIM["tt_hot"]}
+    assert sizing.slope_rows([("tt_cold", "tt_hot")], hand, SLOPE_SIM)[0][4]
+
+
+def test_the_slope_check_refuses_corners_with_no_pair():
+    with pytest.raises(sizing.SizingError, match="no pair"):
+        sizing.slope_rows([], SLOPE_SIM, SLOPE_SIM)
+    assert sizing.temperature_pairs({"tt_cold": PAIR_CORNERS["tt_cold"]}) == []
 
 
 SIM = {"id": 1.0e-6, "vgs": 1.0, "gm": 10e-6}
@@ -84,6 +155,52 @@ def test_sizes_file_lacking_a_key_fails(tmp_path):
         sizing.load_sizes(str(path))
 
 
+@pytest.mark.parametrize("line, words", [
+    ("rc = {", "lacks 'rc'"), ("sense = {", "lacks 'sense'"), ("ib_series = 2", "lacks 'ib_series'"),
+])
+def test_sizes_file_lacking_the_ctat_branch_fails(tmp_path, line, words):
+    text = open(sizing.SIZES).read()
+    kept = [l for l in text.splitlines() if not l.startswith(line)]
+    assert len(kept) == len(text.splitlines()) - 1
+    path = tmp_path / "sizes.toml"
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(sizing.SizingError, match=words):
+        sizing.load_sizes(str(path))
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", "true"])
+def test_sizes_file_with_a_bad_series_count_fails(tmp_path, value):
+    text = open(sizing.SIZES).read().replace("ib_series = 2", f"ib_series = {value}")
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match="ib_series"):
+        sizing.load_sizes(str(path))
+
+
+def test_the_netlist_carries_the_bias_reference_s_sizes():
+    bias = sizing.load_sizes()["bias"]
+    lines = instances(open(sizing.NETLIST).read(), "cfdda_bias")
+
+    def size(line, key):
+        return float(next(p for p in line if p.startswith(key + "=")).split("=")[1])
+
+    for name, res in (("XRB", bias["rb"]), ("XRC", bias["rc"])):
+        found = [l for l in lines if re.fullmatch(rf"{name}\d+", l[0])]
+        assert len(found) == res["segments"], name
+        assert all(l[4] == res["model"] and size(l, "l") == res["l"] for l in found), name
+    [mct1] = [l for l in lines if l[0] == "XMCT1"]
+    assert (size(mct1, "w"), size(mct1, "l")) == (bias["sense"]["w"], bias["sense"]["l"])
+    assert mct1[5].endswith(bias["sense"]["type"] + "_g5v0d10v5")
+    # MCT1's feed: the series stack of p-units on PB from VDD down to GC
+    stack = [l for l in lines if re.fullmatch(r"XMCTB\d+", l[0])]
+    assert len(stack) == bias["ib_series"]
+    assert all(l[2] == "PB" and (size(l, "w"), size(l, "l")) == (4.0, 4.0) for l in stack)
+    assert [l[1] for l in stack if l[1] == "GC"] == ["GC"]
+    [mnb1] = [l for l in lines if l[0] == "XMNB1"]
+    assert len([l for l in lines if re.fullmatch(r"XMNB2_\d+", l[0])]) == bias["k_ratio"]
+    assert (size(mnb1, "w"), size(mnb1, "l")) == (bias["unit"]["w"], bias["unit"]["l"])
+
+
 def instances(text, subckt):
     body = re.search(rf"^\.subckt {subckt} .*?^\.ends", text, re.M | re.S).group(0)
     return [l.split() for l in body.splitlines() if l.startswith("X")]
@@ -136,8 +253,9 @@ def test_supply_budget_counts_the_trim_code_and_the_widened_source():
     sizes = sizing.load_sizes()
     i0 = 0.5e-6
     clean = sizing.supply_hand(sizes, i0)
-    # code 4: I_SB = 4 I0 = 2 uA; the stacks draw I_SB and the output pair I_SB
-    assert clean == pytest.approx(36.25 * i0)
+    # code 4: I_SB = 4 I0 = 2 uA; the stacks draw I_SB and the output pair I_SB; the reference
+    # 2.5 I0 (its two branches and the CTAT branch's sense device, I0/2)
+    assert clean == pytest.approx(36.75 * i0)
     assert sizing.supply_hand(sizes, i0, code=7) - clean == pytest.approx(2 * 1.5 * i0)
     assert sizing.supply_hand(sizes, i0, widen=4) - clean == pytest.approx(3 * 2 * 4 * i0)
 

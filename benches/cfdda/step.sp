@@ -3,7 +3,7 @@
 * A step of IN1 from 0.8 V to 1.0 V and back: slew_rise_vus and slew_fall_vus (OUT from 10 % to
 * 90 % of the step), settle_rise_us and settle_fall_us (to within 1 %, 2 mV). The hand value of
 * the large-step rising slew is (I(MP13) + I_extra)/Cz, with I(MP13) = I0 and the branch's
-* largest extra current I0/2 (twice its I0/4 reference), I0/4 read from that reference
+* largest extra current I0/4 (once its I0/4 reference), I0/4 read from that reference
 * at rest and Cz from a kit MIM of Cz's size beside the block: slew_ratio is the measured rising
 * slew over it, fall_over_rise the falling slew over the rising one.
 * Ramps of IN1 over 400 mV (0.7 V to 1.1 V) at 0.4, 1, 2 and 3 times the branch's threshold
@@ -43,7 +43,7 @@ let cz_pf = cz*1e12
 print cz_pf
 let i0_ua = 4*op1.i0q*1e6
 print i0_ua
-let hand_vus = 6*op1.i0q/cz/1e6
+let hand_vus = 5*op1.i0q/cz/1e6
 print hand_vus
 let thr = 4*op1.i0q/(2*cz)
 let thr_vus = thr/1e6

@@ -12,8 +12,11 @@ ngspice .op on the schematic at tt_27_3v3, ss_m40_3v0 and ff_85_3v6, device by d
 
 Tolerances of the comparison (hand EKV against ngspice): ID within 15 %, VGS within 60 mV,
 gm within 25 %; VDS - VDSAT (ngspice's, of a stack's top device) is printed, not judged.
-The hand I0 counts the body effect of the degenerated device and the channel-length
-modulation of the p-mirror and of the n-unit copy that reads it. A device whose square-law gm differs
+The hand I0 solves the beta multiplier with its CTAT branch (MCT1's gate-source voltage across
+RC, returned into PB), and counts the body effect of the degenerated device and the
+channel-length modulation of the p-mirror and of the n-unit copy that reads it. It is judged
+against ngspice at every corner within 10 %, and its temperature slope (I0 at 85 C over I0 at
+-40 C, for each pair of corners that differ only in temperature) within 5 %. A device whose square-law gm differs
 from its EKV gm by more than 25 % is marked "square law off" with its inversion coefficient.
 The script exits non-zero when a figure is past its tolerance, and fails loudly on a missing
 model file, an ngspice error, an unparsed line or a garbled sizes file. Each corner's work runs
@@ -119,8 +122,14 @@ def load_sizes(path=SIZES):
         float(bias["k_ratio"])
         for key in ("type", "w", "l"):
             bias["unit"][key]
-        for key in ("model", "w", "l", "segments"):
-            bias["rb"][key]
+        for res in ("rb", "rc"):
+            for key in ("model", "w", "l", "segments"):
+                bias[res][key]
+        for key in ("type", "w", "l"):
+            bias["sense"][key]
+        if not isinstance(bias["ib_series"], int) or isinstance(bias["ib_series"], bool) \
+                or bias["ib_series"] < 1:
+            raise SizingError(f"sizes file {path}: bias.ib_series = {bias['ib_series']!r}")
         devices = data["device"]
         if not devices:
             raise SizingError(f"sizes file {path} lists no device")
@@ -382,38 +391,57 @@ def body_factor(corner, dtype, w, l, current, vsb=0.1):
 
 
 def hand_i0(corner, sizes):
-    """beta multiplier: MNB1 at I1 with its source on its body, MNB2 (K of them) at I2/K each
-    with its source VR = I2 R above the body, so VR n_b = VGS0(I1) - VGS0(I2/K), VGS0 from the
-    EKV fit with the source on the body and n_b the body factor at I2/K. The p-mirror gives
-    I1 = I2 (1 + lambda_p dV), dV being how much more source-drain voltage MPB2 has than its
-    diode MPB1. The figure returned is what an n-unit copy with its drain at VDD carries,
-    I1 (1 + lambda_n (VDD - VGS(MNB1))), as the ngspice bench reads it."""
+    """the bias reference, a beta multiplier with a CTAT current added: MNB1 (diode, source on
+    its body) carries I1 and MNB2 (K units) Ip/K each with its source VR = Ip RB above the body,
+    so VR n_b = VGS0(I1) - VGS0(Ip/K), VGS0 from the EKV fit with the source on the body and
+    n_b the body factor at Ip/K. The CTAT branch puts MCT1's gate-source voltage across RC,
+    VC = VGS0_sense(Ib) with Ib = (Ip + Ic)/ib_series (a series stack of p-units), and returns
+    Ic = VC/RC into PB, so that the diode MPB1 carries Ip + Ic and its mirror MPB2 gives
+    I1 = (Ip + Ic)(1 + lambda_p dV), dV being how much more source-drain voltage MPB2 has than
+    MPB1. The figure returned is what an n-unit copy with its drain at VDD carries,
+    I1 (1 + lambda_n (VDD - VGS(MNB1))), as the ngspice bench reads it. Also returned: RB, the
+    unit's fit with n_b, and the CTAT branch's VC (V), RC (Ohm) and Ic (A)."""
     bias = sizes["bias"]
     unit = bias["unit"]
     i_design = sizes["design"]["i0_ua"] * 1e-6
     kr = bias["k_ratio"]
+    ser = bias["ib_series"]
     vdd = corner["vdd"]
     p = extract(corner, unit["type"], unit["w"], unit["l"], target=i_design, span=(kr, 1.0))
     pp = extract(corner, "pfet", unit["w"], unit["l"], target=i_design)
+    sense = bias["sense"]
+    ps = extract(corner, sense["type"], sense["w"], sense["l"], target=i_design / ser)
     nb = body_factor(corner, unit["type"], unit["w"], unit["l"], i_design / kr)
     r = resistor(corner, bias["rb"], i_design)
+    rc = resistor(corner, bias["rc"], i_design / 4)
     u = ut(corner)
     vgs0 = lambda i: p["vt0"] + p["n"] * u * ekv_finv(i / p["is"])
     vsgp = lambda i: pp["vt0"] + pp["n"] * u * ekv_finv(i / pp["is"])
+    vgs_sense = lambda i: ps["vt0"] + ps["n"] * u * ekv_finv(i / ps["is"])
 
-    def i1_of(i2):
-        i1 = i2
+    def ctat(ip):
+        # VC cannot fall below VSS: at a current far below the design's, the fit would
+        # put MCT1's gate under its source
+        ic = 0.0
+        for _ in range(30):
+            ic = max(vgs_sense((ip + ic) / ser), 0.0) / rc
+        return ic
+
+    def i1_of(ip, ic):
+        i1 = ip + ic
         for _ in range(20):
-            i1 = i2 * (1 + pp["lambda"] * ((vdd - vgs0(i1)) - vsgp(i2)))
+            i1 = (ip + ic) * (1 + pp["lambda"] * ((vdd - vgs0(i1)) - vsgp(ip + ic)))
         return i1
 
-    f = lambda i2: i2 * r * nb - (vgs0(i1_of(i2)) - vgs0(i2 / kr))
+    f = lambda ip: ip * r * nb - (vgs0(i1_of(ip, ctat(ip))) - vgs0(ip / kr))
     try:
-        i2 = log_bisect(f, 1e-10, 1e-4, steps=100)
+        ip = log_bisect(f, 1e-10, 1e-4, steps=100)
     except SizingError:
         raise SizingError(f"{corner['name']}: the reference equation has no root")
-    i1 = i1_of(i2)
+    ic = ctat(ip)
+    i1 = i1_of(ip, ic)
     p["nb"] = nb
+    p["vc"], p["rc"], p["ic"] = ic * rc, rc, ic
     return i1 * (1 + p["lambda"] * (vdd - vgs0(i1))), r, p
 
 
@@ -1168,8 +1196,8 @@ def compare(hand, sim, tol=TOL):
 
 # hand against ngspice: the tolerance of each new figure, relative or in its own unit
 CHECK_TOL = {"ca": 0.10, "rx": 0.25, "gain": 0.30, "ugf": 0.25, "pm": 10.0, "loss": 0.40,
-             "vdsat": 0.050, "margin": 0.060, "offset": 0.35}
-RELATIVE = {"ca", "rx", "gain", "ugf", "loss", "offset"}
+             "vdsat": 0.050, "margin": 0.060, "offset": 0.35, "slope": 0.05}
+RELATIVE = {"ca", "rx", "gain", "ugf", "loss", "offset", "slope"}
 CHECK_CORNER = "tt_27_3v3"
 TAIL_CORNER = "ss_m40_3v0"
 # the plan's targets, printed with each figure
@@ -1200,6 +1228,48 @@ def cap_parts(dev, net):
     intrinsic = net_cap([bare], net)
     overlap = net_cap([no_junction], net) - intrinsic
     return intrinsic, overlap, full - intrinsic - overlap
+
+
+I0_TOL = 0.10          # the hand I0 against ngspice's, at every corner
+
+
+def i0_past_tolerance(hand, sim):
+    """whether the hand I0 is more than I0_TOL from ngspice's; a figure that is not finite, or
+    a current that is not positive, is always past it"""
+    if not (math.isfinite(hand) and math.isfinite(sim)) or sim <= 0 or hand <= 0:
+        return True
+    return abs(hand - sim) > I0_TOL * sim
+
+
+def temperature_pairs(corners):
+    """the pairs of corners that differ only in temperature (the same process, supply and
+    resistor and capacitor corners), each as (colder, hotter); a group of one corner, or of
+    more than two, gives no pair"""
+    groups = {}
+    for name, c in corners.items():
+        key = (c["process"], c["vdd"], c.get("res", ""), c.get("cap", ""))
+        groups.setdefault(key, []).append(name)
+    pairs = []
+    for names in groups.values():
+        if len(names) != 2:
+            continue
+        cold, hot = sorted(names, key=lambda n: corners[n]["temp"])
+        if corners[cold]["temp"] < corners[hot]["temp"]:
+            pairs.append((cold, hot))
+    return pairs
+
+
+def slope_rows(pairs, hand, sim):
+    """for each pair (colder, hotter): I0 at the hotter over I0 at the colder corner by hand and
+    from ngspice, and whether the hand slope is past its tolerance; no pair is an error"""
+    if not pairs:
+        raise SizingError("no pair of corners that differ only in temperature, so the "
+                          "temperature slope of I0 cannot be judged")
+    rows = []
+    for cold, hot in pairs:
+        h, s = hand[hot] / hand[cold], sim[hot] / sim[cold]
+        rows.append((cold, hot, h, s, past_tolerance("slope", h, s)))
+    return rows
 
 
 def rx_rule_met(rx, rf):
@@ -1267,16 +1337,32 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             res = dict(zip(names + extra, pool.map(work, names + extra)))
 
-        print("I0 of the bias reference, hand (EKV) against ngspice")
-        print(f"{'corner':20} {'R (kOhm)':>9} {'n':>5} {'n_b':>5} {'hand uA':>8} {'ngspice uA':>10} {'error':>7}")
-        worst = 0.0
+        print("I0 of the bias reference, hand (EKV) against ngspice; RB, and the CTAT branch's "
+              "RC, VC and Ic")
+        print(f"{'corner':20} {'RB kOhm':>8} {'RC MOhm':>8} {'VC V':>6} {'Ic uA':>6} {'n':>5} "
+              f"{'n_b':>5} {'hand uA':>8} {'ngspice uA':>10} {'error':>7}")
+        worst, i0_bad = 0.0, []
         for name in names:
             r = res[name]
             err = (r["i0"] - r["i0_sim"]) / r["i0_sim"]
             worst = max(worst, abs(err))
-            print(f"{name:20} {r['r'] / 1e3:9.1f} {r['p']['n']:5.2f} {r['p']['nb']:5.2f} "
+            if i0_past_tolerance(r["i0"], r["i0_sim"]):
+                i0_bad.append(name)
+            print(f"{name:20} {r['r'] / 1e3:8.1f} {r['p']['rc'] / 1e6:8.2f} {r['p']['vc']:6.3f} "
+                  f"{r['p']['ic'] * 1e6:6.3f} {r['p']['n']:5.2f} {r['p']['nb']:5.2f} "
                   f"{r['i0'] * 1e6:8.3f} {r['i0_sim'] * 1e6:10.3f} {err * 100:+6.1f}%")
         print(f"worst I0 error {worst * 100:.1f} %")
+        slopes = []
+        if not args.no_compare:
+            slopes = slope_rows(temperature_pairs({n: corners[n] for n in names}),
+                                {n: res[n]["i0"] for n in names},
+                                {n: res[n]["i0_sim"] for n in names})
+            print(f"\nI0's temperature slope: I0 at the hotter over I0 at the colder corner, "
+                  f"hand against ngspice (tolerance {CHECK_TOL['slope'] * 100:.0f} %)")
+            print(f"{'colder':20} {'hotter':20} {'hand':>6} {'ngspice':>7}  check")
+            for cold, hot, h, sm, bad in slopes:
+                print(f"{cold:20} {hot:20} {h:6.3f} {sm:7.3f}  "
+                      f"{'PAST TOLERANCE' if bad else 'ok'}")
         print("\nsupply current at rest (uA), hand from the budget against ngspice at code 4")
         print(f"{'corner':20} {'clean':>7} {'x4 I_SB':>8} {'code 7':>7} {'ngspice':>8} {'error':>7}")
         worst_iq = 0.0
@@ -1473,8 +1559,12 @@ def main(argv=None):
             print(f"\ntolerances: ID {TOL['id'] * 100:.0f} %, VGS {TOL['vgs'] * 1e3:.0f} mV, "
                   f"gm {TOL['gm'] * 100:.0f} %; {failed_op} devices past them")
         print("\nplan targets missed: " + ("; ".join(misses) if misses else "none"))
-        if worst > 0.10:
-            print(f"FAIL: I0 off by {worst * 100:.1f} % at worst (tolerance 10 %)")
+        if i0_bad:
+            print(f"FAIL: I0 off by {worst * 100:.1f} % at worst (tolerance "
+                  f"{I0_TOL * 100:.0f} %), at {', '.join(i0_bad)}")
+            return 1
+        if any(row[4] for row in slopes):
+            print("FAIL: I0's temperature slope past tolerance")
             return 1
         if worst_iq > 0.10:
             print(f"FAIL: supply current off by {worst_iq * 100:.1f} % at worst (tolerance 10 %)")

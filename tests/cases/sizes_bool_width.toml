@@ -7,7 +7,10 @@ k = 4
 [bias]
 k_ratio = 8
 unit = { type = "nfet", w = 4.0, l = 4.0 }
-rb = { model = "sky130_fd_pr__res_xhigh_po_0p69", w = 0.69, l = 14.3, segments = 4 }
+rb = { model = "sky130_fd_pr__res_xhigh_po_0p69", w = 0.69, l = 82.0, segments = 1 }
+rc = { model = "sky130_fd_pr__res_xhigh_po_0p69", w = 0.69, l = 82.0, segments = 17 }
+sense = { type = "nfet", w = 40.0, l = 1.0 }
+ib_series = 2
 [device.MP1]
 type = "pfet"
 w = true
@@ -16,7 +19,7 @@ fingers = 2
 series = 1
 i0_units = 2.5
 [supply]
-bias = 2.0
+bias = 2.5
 front_end = 18.25
 buffer_tails = 4.0
 buffer_biases = 2.0
