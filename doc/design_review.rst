@@ -16,7 +16,7 @@ The document Design review of the plan records one review of the architecture pl
      - high
      - With OUT wired directly to X (no Rf), the current-feedback crossover rises above 4 MHz and node A acts as a second integrator, so the loop oscillates. A DC sweep still converges and shows a clean gain error, which hides the fault.
      - All benches keep Rf = 20 kOhm between OUT and X, and the difference sweep is run in the follower set-up.
-     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.0012 mV of the DC value 15 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at every corner, 15.5 % to 911 % (26.8 % to 1762 % before the option noopiter; doc/cfdda.rst, section Models). The trim bench runs code 0 at all 17 corners with the same Rf (its loop margin reads 59.6 degrees or more).
+     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.0012 mV of the DC value 15 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at 16 of 17 corners, 20.4 % to 562 %, and reads 2.48 % at ss_m40_3v0, under the 3 % limit, with the flatter bias reference (``signoff sim signoff/cfdda.toml difference --schematic`` on a copy of the tree with the patch applied, 2026-12-25). Before that reference it failed the row at every corner, 15.5 % to 911 % (26.8 % to 1762 % before the option noopiter). With that reference one point of the bench's second DC sweep under the fault at ff_85_3v6 failed to converge at all, so the difference bench now gives a sweep point 200 iterations from the one before (doc/cfdda.rst, section Models). The trim bench runs code 0 at all 17 corners with the same Rf (its loop margin reads 67.6 degrees or more).
    * - R2
      - high
      - In the follower, X tracks OUT to within 30 mV and leaves the range of the input pairs beyond about 0.28 V of differential input. The swing figures then depend on the sign of random mismatch and on gmin. At ff, 85 C and 3.6 V the highest OUT was 1.78 V with an ideal buffer and 1.40 V with MN6 made 1 % narrow.
@@ -31,12 +31,12 @@ The document Design review of the plan records one review of the architecture pl
      - high
      - The current budget counted one class-AB replica branch at 1 uA, but the floating control needs two stacks carrying I_SB each (4 uA). It also assumed a PTAT spread of -40 % to +60 %, while the reference in the kit follows 1/R (a factor of 0.68 to 1.40) and 220 kOhm gives 0.39 uA rather than 0.5 uA. With those numbers the fourfold I_SB fault broke the 30 uA row at no corner.
      - Each stack is budgeted at I_SB (17.9 uA at tt, about 25 uA worst case) and R is chosen by simulation (about 172 kOhm). The sizing script prints the supply current at all 17 corners, clean and with the I_SB source widened fourfold, and requires 10 % of margin on both sides of 30 uA.
-     - Covered in part: tests/test_sizing.py compares the sizing script's I0 with ngspice to within 10 % at tt_27_3v3, ff_85_3v6_rclow and ss_m40_3v0_rchigh (the script reads 2.5 % at worst over 17 corners). The script prints the supply current at 17 corners from the budget, clean (within 4.8 % of ngspice), with the I_SB source widened fourfold (past 33 uA at the seven hot corners, 45.3 uA at worst) and at code 7 (29.5 uA at worst, ff_85_3v6_rclow). The fault ``isb_source_widened`` draws every I_SB unit source four times as wide and fails spec:quiescent_current on the schematic at 9 of 17 corners (48.4 uA at ff_85_3v6_rclow, 32.7 uA at tt_27_3v3), and the trim bench reads 29.69 uA at code 7 at ff_85_3v6_rclow, under the project row trim_quiescent_current's 30 uA. The kit's I0 spread is 0.65 to 1.47 of tt, not 0.68 to 1.40 (doc/cfdda.rst, section Bias reference), and the buffer's stacks now carry I_SB/2 each (section Findings while building step 3).
+     - Covered in part: tests/test_sizing.py compares the sizing script's I0 with ngspice to within 10 % at tt_27_3v3, ff_85_3v6_rclow and ss_m40_3v0_rchigh (the script reads 2.5 % at worst over 17 corners). The script prints the supply current at 17 corners from the budget, clean (within 4.8 % of ngspice), with the I_SB source widened fourfold (past 33 uA at the seven hot corners, 45.3 uA at worst) and at code 7 (29.5 uA at worst, ff_85_3v6_rclow). The fault ``isb_source_widened`` draws every I_SB unit source four times as wide and fails spec:quiescent_current on the schematic at 16 of 17 corners (27.7 to 46.0 uA, the most at ff_85_3v6_rclow; 9 of 17 corners before the flatter bias reference raised I0 at the cold corners), and the trim bench reads 28.38 uA at code 7 at ff_85_3v6_rclow, under the project row trim_quiescent_current's 30 uA (CI run of commit 1415a70; 29.69 uA before). The kit's I0 spread was 0.65 to 1.47 of tt with the multiplier alone, not 0.68 to 1.40; with the CTAT branch it is 0.80 to 1.27 (doc/cfdda.rst, section Bias reference), and the buffer's stacks now carry I_SB/2 each (section Findings while building step 3).
    * - R5
      - medium
      - The offset budget took half of the mirror term (2·(gm_n/gm_p)·σ(ΔVT)) and half of the tail term (ΔI_T over the gm of one device), and left out the X-stage copies, which reach the output through Rf. Corrected, 3σ plus systematic offset came to 12.8 to 13.7 mV against 15 mV, so a 40-sample fixed-seed run would pass or fail by chance. Halving both W and L of MP1 would not break the row either.
      - Quad W = L = 14 um, tails W = L = 20 um, mirror WL = 400 um², and X-stage copies built from unit fingers in common-centroid arrays, with all terms in the budget. The shrink fault halves W of MP1 and keeps L.
-     - Covered in part: tests/test_sizing.py puts 1 mV in series with the gates of each quad device, each mirror device, each tail and each X-stage copy and holds the follower's output shift to the sizing script's hand coefficient within 35 % (they agree within 12 % at tt_27_3v3; the mirror's coefficient is 2·gm_n/gm_p, as this row says). The script's budget from the injected terms reads σ = 3.31 mV, 3σ = 9.9 mV at tt_27_3v3 without the buffer, the bias and systematic offset. Covered on the schematic: the offset bench under 40 samples meets offset_3sigma at tt_27_3v3, ss_m40_3v0 and ff_85_3v6 (worst -14.14 mV at ff_85_3v6, σ 4.18 to 4.24 mV), and ``make mc500`` reads σ = 3.63 mV at tt_27_3v3 and 3.62 mV at ss_m40_3v0 (means -0.90 and -0.59 mV, 3σ figures -11.79 and -11.45 mV) against 4.21 and 4.18 mV from 40 samples and 3.31 and 3.33 mV from the sizing script; doc/cfdda.rst, section Offset, takes the three σ figures apart. The fault ``quad_device_shrunk`` halves W of MP1 and keeps L, and fails offset_3sigma at every corner (mean 103.6 to 182.2 mV).
+     - Covered in part: tests/test_sizing.py puts 1 mV in series with the gates of each quad device, each mirror device, each tail and each X-stage copy and holds the follower's output shift to the sizing script's hand coefficient within 35 % (they agree within 12 % at tt_27_3v3; the mirror's coefficient is 2·gm_n/gm_p, as this row says). The script's budget from the injected terms reads σ = 3.31 mV, 3σ = 9.9 mV at tt_27_3v3 without the buffer, the bias and systematic offset. Covered on the schematic: the offset bench under 40 samples meets offset_3sigma at tt_27_3v3, ss_m40_3v0 and ff_85_3v6 (worst -10.54 mV at ss_m40_3v0, σ 2.78 to 3.31 mV, in the CI run of commit 1415a70; -14.14 mV and σ 4.18 to 4.24 mV before the flatter bias reference, while the sizing script's σ from injected sensitivities rose from 3.31 to 3.42 mV at tt_27_3v3, so the fall is in the samples, which are not the same draws in a netlist with more devices, and not in the design), and ``make mc500`` reads σ = 3.63 mV at tt_27_3v3 and 3.62 mV at ss_m40_3v0 (means -0.90 and -0.59 mV, 3σ figures -11.79 and -11.45 mV) against 4.21 and 4.18 mV from 40 samples and 3.31 and 3.33 mV from the sizing script; doc/cfdda.rst, section Offset, takes the three σ figures apart. The fault ``quad_device_shrunk`` halves W of MP1 and keeps L, and fails offset_3sigma at every corner (97.9 to 206.1 mV in the CI run of commit 1415a70; mean 103.6 to 182.2 mV before).
    * - R6
      - medium
      - With only PD and TRIM[2:0], the Verilog controller could not order power-up (reference first, then output stage). The output pair left its rails while I0 was still zero, and a running trim change from 3 to 4 could pass through 0 or 7 when the bits skew.
@@ -51,17 +51,17 @@ The document Design review of the plan records one review of the architecture pl
      - medium
      - The plan named the wrong edge as the slow one. X sinks freely through MN7 but sources only I(MP12), so the rising edge is limited to I(MP12)/(k·Cz), 37.5 mV/us at tt and about 20 mV/us at the slow corner. The hand check in the datasheet would have carried the swapped edge.
      - The text is corrected, and MP12 is sized for the rising edge.
-     - Covered in part: the step bench and the rows slew_vs_hand (rising slew 1.04 to 1.05 of (I(MP13) + I_extra)/Cz at tt_27_3v3 and ss_m40_3v0_rchigh, R17) and falling_edge_faster, which is not met at ff_85_3v6_rclow (0.87; see R17, R25 below). The recovery time after the swing bench's low-rail overdrive comes with the swing bench.
+     - Covered in part: the step bench and the rows slew_vs_hand (rising slew 1.043 to 1.046 of (I(MP13) + I_extra)/Cz at tt_27_3v3 and ss_m40_3v0_rchigh, R17) and falling_edge_faster (1.098 at worst, ff_85_3v6_rclow, since the flatter bias reference; 0.87 before; see R17, R25 below), both met on the schematic in the CI run of commit 1415a70. The recovery time after the swing bench's low-rail overdrive comes with the swing bench.
    * - R9
      - low
      - No row limited the phase margin, and the bandwidth row is only a minimum, so a follower that peaks or is barely stable would pass.
      - A locked row requires a follower phase margin of at least 45 degrees at all corners with the default code. The project also holds all trim codes to 45 degrees as a goal.
-     - Covered on the schematic: the follower bench's Tian probe holds phase_margin at 17 corners (65.6 degrees at worst), and the trim bench measures the same loop at every code 0 to 7 at 17 corners for the project row trim_phase_margin: 59.6 degrees at worst, code 0 at ss_m40_3v0_rchigh. No code misses the goal.
+     - Covered on the schematic: the follower bench's Tian probe holds phase_margin at 17 corners (72.1 degrees at worst, ss_m40_3v0_rchigh), and the trim bench measures the same loop at every code 0 to 7 at 17 corners for the project row trim_phase_margin: 67.6 degrees at worst, at ss_m40_3v0_rchigh (CI run of commit 1415a70; 65.6 and 59.6 degrees before the flatter bias reference). No code misses the goal.
    * - R10
      - low
      - At ss, -40 C and 3.0 V the tail had about 0 V of margin with a 1.2 V input (VSG 1.38 V against a tail knee of about 0.4 V at gm/Id 5). In addition, 200 mV of differential input steers about 86 % of a tail, not less than 60 %.
      - VREF is lowered to 0.9 V, which puts the inputs at 0.7 V to 1.1 V. The sizing script checks that each tail loses at most 1 % of its current at the top of that range, and prints the X-loop gain at ±200 mV.
-     - Covered in part: the common-mode bench and the project row tail_loss (0.21 % at ss_m40_3v0 on the schematic). The sizing script prints the X-loop gain at ±200 mV at 17 corners, least 137 (ff_85_3v6_rchigh, +200 mV), held against ngspice at tt_27_3v3 within 30 %.
+     - Covered in part: the common-mode bench and the project row tail_loss (0.69 % at ss_m40_3v0 on the schematic, 0.21 % before the flatter bias reference; see R18). The sizing script prints the X-loop gain at ±200 mV at 17 corners, least 132 (ff_85_3v6_rchigh, +200 mV), held against ngspice at tt_27_3v3 within 30 %.
 
 Cases from the second review
 ----------------------------
@@ -80,13 +80,13 @@ A second reading of the plan raised four more cases. Each sets a rule that a ben
      - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The rule stands in the pending row of ``wake_time``.
    * - Phase margin is not measured at gains above 1.
      - The sizing script adds the capacitance of node A to the loop gain, and the gain bench prints the phase margin at gains 2, 4 and 8. Each must reach 45 degrees at all corners before layout starts.
-     - Covered on the schematic: the gain bench and the project row ``gain_phase_margin``, least 48.0 degrees (gain 8, ss_m40_3v0_rchigh) at 17 corners. The row stays pending for the extracted netlist. The sizing script adds node A's capacitance to its model of the X loop and prints its margin at gains 1 and 8 (53.3 degrees or more).
+     - Covered on the schematic: the gain bench and the project row ``gain_phase_margin``, least 53.2 degrees (ff_85_3v6_rchigh; 57.9 at ss_m40_3v0_rchigh) at 17 corners in the CI run of commit 1415a70 (48.0 degrees at ss_m40_3v0_rchigh before the flatter bias reference). The row stays pending for the extracted netlist. The sizing script adds node A's capacitance to its model of the X loop and prints its margin at gains 1 and 8 (49.2 degrees or more, gain 1 at ss_m40_3v0_rclow).
    * - During a supply ramp, ready can rise before OUT is valid.
      - The controller gets a supply-good input that keeps PD asserted and the ready counter cleared until VDD reaches 3.0 V. The ramp run checks that ready does not rise before OUT has settled.
      - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The project's row ``ready_after_settled`` in signoff/cfdda.toml holds it and is pending.
    * - At gain 8, waking up to a high output level can take longer than 100 us.
      - wake_us includes a gain-8 case that starts from Z = 0 with IN1 at 1.1 V. I(MP12) is raised within the current budget, or Z is precharged during wake-up, until that case meets 100 us. The ready count is set from the worst case.
-     - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The rule stands in the pending row of ``wake_time``.
+     - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The rule stands in the pending row of ``wake_time``. A development bench of that case (PD released with Z at VSS, no controller) reads 93.8 us at worst, at ss_m40_3v0_rchigh, with the flatter bias reference and the slew branch at a gain of one (doc/cfdda.rst, section Slew).
 
 Findings while building step 2
 ------------------------------
@@ -212,39 +212,46 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
      - Still open
    * - R15, R22
      - No follower on node A; MN7 (four units of W = 5 um, L = 2 um) sits on node A itself. The
-       gain bench's gain-8 margin, least 48.0 degrees at 17 corners on the schematic, with the
+       gain bench's gain-8 margin, least 53.2 degrees at 17 corners on the schematic (CI run of
+       commit 1415a70, ff_85_3v6_rchigh; 48.0 before the flatter bias reference), with the
        slew branch's half unit on node A. The sizing script's table of node A's capacitances
        (C_A 136 fF at tt_27_3v3, within 0.1 % of an AC reading) and \|rx(fc)\| (1.09 to
        1.42 kOhm at 17 corners) shows the plan's rule for rx missed at every corner: eight times
        \|rx(fc)\| is 8.8 to 11.4 kOhm against Rf/4 = 5 kOhm, while the gain-8 margin that the
        rule stands for is met. The plan keeps the rule as information only, the sizing script
        prints it so, and the margin row is the gate.
-     - The gain-8 margin has 3 degrees to spare at ss_m40_3v0_rchigh, less than node A's layout
-       capacitance will take (plan, sections Node A in layout and A flatter bias reference).
+     - The gain-8 margin has 8.2 degrees to spare (53.2 at ff_85_3v6_rchigh), above the 52 that
+       R36 set for the layout's room, and the X loop 5.6 (R19); node A's layout capacitance
+       (plan, section Node A in layout, R27, R35) is still to be measured in step 5.1.
    * - R16
-     - Nothing yet.
+     - Nothing yet in a row. A development bench of the gain-8 wake-up from Z = 0 reads 93.8 us
+       at worst (ss_m40_3v0_rchigh), with a final value within 1 % of 2.5 V at every corner.
      - The powerdown bench (plan step 4).
    * - R17, R25
-     - The proportional slew-enhancement branch and the step bench: rising slew 1.04 of its hand
-       value (row slew_vs_hand), no toggling, and 0.03 to 1.28 mV of ripple on the ramps at 0.4,
-       1, 2 and 3 times the threshold at 17 corners (row slew_branch_ripple, met on the
-       schematic; ripple taken about the ramp's own line, see doc/cfdda.rst, section Slew).
-     - The falling edge slower than the rising one at ff_85_3v6_rclow (row falling_edge_faster,
-       pending, 0.87), and the branch's largest current, I0/2 (0.19 uA at ss_m40_3v0), against
-       the plan's 0.75 uA for the gain-8 wake-up, which a development bench timed at 106.6 us at
-       ss_m40_3v0_rchigh. Three gains tried. A branch driven by MN7's copy cannot meet both: the
-       rising slew follows I0/Cz (2.78 times over the corners) and the falling edge follows
-       1/(k·Rf·Cz) (1.37 times). A branch driven by the X loop's input error failed the ripple
-       row and the wake-up; the gain of one meets this row (1.04) and slows the wake-up to
-       123.9 us (doc/cfdda.rst, section Slew). The choice waits for the power-down step's
-       wake-up fix.
+     - The proportional slew-enhancement branch, at a gain of one since the flatter bias
+       reference, and the step bench: rising slew 1.043 to 1.046 of its hand value (row
+       slew_vs_hand), no toggling, 0.03 to 0.89 mV of ripple on the ramps at 0.4, 1, 2 and 3
+       times the threshold at 17 corners (row slew_branch_ripple; ripple taken about the ramp's
+       own line, see doc/cfdda.rst, section Slew), and the falling edge faster than the rising
+       one at every corner (row falling_edge_faster, 1.098 at worst, ff_85_3v6_rclow), all met
+       on the schematic in the CI run of commit 1415a70. With the old reference no gain met both
+       this row and the wake-up, because the rising slew followed I0/Cz over 2.78 times and the
+       falling edge 1/(k·Rf·Cz) over 1.37 times; the flatter reference takes the rising slew's
+       spread to 1.97 times.
+     - The gain-8 wake-up, 93.8 us on a development bench at ss_m40_3v0_rchigh, has 6.2 us of
+       room under the wake_time row's 100 us before the powerdown bench and the layout; the
+       branch's largest current is I0/4 (0.11 uA at ss_m40_3v0_rchigh) against the plan's
+       0.75 uA.
    * - R18
-     - The common-mode bench and the project row tail_loss: 0.21 % at ss_m40_3v0 on the
-       schematic, against the tail's current with the inputs at VREF.
-     - The sizing script prints the loss at 17 corners (0.254 % hand, 0.208 % ngspice at
-       ss_m40_3v0). Beyond the plan's corner it passes 1 % at ss_85_3v0 (1.34 % in ngspice), where
-       CPT's diode leaves the tail cascode in triode at VREF and the units reach their knee at
-       1.1 V; the row is judged at ss_m40_3v0 only. A CPT diode of W = 4 um, L = 16 um spread
+     - The common-mode bench and the project row tail_loss: 0.69 % at ss_m40_3v0 on the
+       schematic (CI run of commit 1415a70; 0.21 % before the flatter bias reference), against
+       the tail's current with the inputs at VREF.
+     - The sizing script prints the loss at 17 corners (0.834 % hand, 0.687 % ngspice at
+       ss_m40_3v0, commit 1415a70; 0.254 % and 0.208 % before the flatter bias reference raised
+       I0 at -40 C by a third). Beyond the plan's corner it passes 1 % at ss_m40_3v0_rclow
+       (1.84 % in ngspice, 0.43 % before) and at ss_85_3v0 (1.21 %, 1.34 % before), where CPT's
+       diode leaves the tail cascode in triode at VREF and the units reach their knee at 1.1 V;
+       the row is judged at ss_m40_3v0 only. A CPT diode of W = 4 um, L = 16 um spread
        the loss evenly (0.65 % at worst over 17 corners, common-mode bench on a development
        copy) but left the tail units 0.11 to 0.16 V into triode at VREF, 18 to 23 % below their
        design current (the sizing script's comparison failed), so it was not kept: at 3.0 V and
@@ -253,11 +260,15 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        not keep.
    * - R19
      - The project row x_loop_margin: the gain bench's Tian probe at MP4's gate, gains 1 and 8,
-       least 54.9 degrees at 17 corners on the schematic. The sizing script's model of the X loop
-       reads 53.3 to 56.9 degrees at gain 1 and 57.7 to 64.4 at gain 8, 0.5 to 4.9 degrees
-       below the bench, and its crossover within 3 % of a Tian probe at tt_27_3v3.
-     - The extracted netlist (plan step 5). At gain 8 the X loop crosses at only 1.7 to 2.2
-       times fc.
+       least 50.6 degrees at 17 corners on the schematic (ss_m40_3v0_rclow, CI run of commit
+       1415a70; 54.9 before the flatter bias reference, whose extra current at -40 C moves the
+       loop's crossover up). The sizing script's model of the X loop reads 49.2 to 57.0 degrees
+       at gain 1 and 56.0 to 70.2 at gain 8, and its crossover within 2 % of a Tian probe at
+       tt_27_3v3.
+     - The extracted netlist (plan step 5): 0.6 degrees over R36's target of 50 at
+       ss_m40_3v0_rclow, while R35's prototype found the tails' wells alone worth about 16
+       degrees at gain 1. At gain 8 the X loop crosses at only 1.7 to 2.2 times fc (before the
+       flatter reference).
    * - R20
      - The sizing script prints MP3's margin with IN3 at 0.7 V at 17 corners: 0.87 to 0.96 V
        above its VDSAT plus 50 mV in ngspice (node A at 0.71 to 0.92 V), held against .op at
@@ -275,14 +286,81 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        worst 1.68 % with both at -3σ at ss_m40_3v0, after a squarer quad (4/20), a 10/40 mirror,
        tails of four times the area and a lower CPT. The first point read 14.2 % there; doc/cfdda.rst lists
        the three attempts.
-     - Covered on the schematic as well: the project row gain_error_mismatch holds mean + 3σ of the difference bench's gain error under 40 samples at tt_27_3v3, ss_m40_3v0 and ff_85_3v6 to 3 %: 0.96 % at tt_27_3v3, 1.44 % at ss_m40_3v0 and 0.96 % at ff_85_3v6 (doc/cfdda.rst, section Gain error under mismatch). Open: the extracted netlist.
+     - Covered on the schematic as well: the project row gain_error_mismatch holds mean + 3σ of the difference bench's gain error under 40 samples at tt_27_3v3, ss_m40_3v0 and ff_85_3v6 to 3 %: 1.21 % at tt_27_3v3, 1.83 % at ss_m40_3v0 and 1.23 % at ff_85_3v6 in the CI run of commit 1415a70 (0.96, 1.44 and 0.96 % before the flatter bias reference; doc/cfdda.rst, section Gain error under mismatch). Open: the extracted netlist.
    * - R24
-     - The buffer bench and its row buffer_phase_margin (least 55.2 degrees, at rest and under
-       the gain-8 load near the top and the bottom of the range); every loop bench uses the real
-       buffer.
+     - The buffer bench and its row buffer_phase_margin (least 58.8 degrees in the CI run of
+       commit 1415a70, 55.2 before the flatter bias reference, at rest and under the gain-8 load
+       near the top and the bottom of the range); every loop bench uses the real buffer.
      - The extracted netlist.
    * - R26
-     - The block meets every row that has a bench at 17 corners on the schematic, at 18.3 uA
-       (tt) to 27.2 uA (ff_85_3v6_rclow), with 48.0 degrees at gain 8 at ss_m40_3v0_rchigh,
-       except falling_edge_faster (R17, R25 above).
-     - The slew branch (falling_edge_faster, R17, R25), the power-down and wake-up benches still to come, and the extracted netlist. The offset, swing, trim and mismatch rows hold on the schematic.
+     - The block meets every row that has a bench at 17 corners on the schematic, at 20.2 uA
+       (tt) to 26.0 uA (ff_85_3v6_rclow), with 53.2 degrees at gain 8 (ff_85_3v6_rchigh) and
+       falling_edge_faster met, in the CI run of commit 1415a70. The flatter bias reference
+       (R36) took the spread of I0 from 2.25 to 1.59 times over the corners, which is what the
+       plan asked of a reference with a smaller corner spread; degeneration resistors that track
+       it were not needed.
+     - The power-down and wake-up benches still to come, and the extracted netlist. The offset, swing, trim and mismatch rows hold on the schematic.
+
+Cases from the review of the layout plan
+----------------------------------------
+
+The plan's review lists R27 to R34 from a reading of its layout section, and R35 and R36 from a
+prototype on the landed schematic with an extracted quad. Their state in the project:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Id
+     - What holds it now
+     - Still open
+   * - R27
+     - Nothing yet.
+     - Node A drawn and extracted first, its capacitance in the schematic and the sizing script
+       (plan step 5.1).
+   * - R28
+     - Nothing yet.
+     - Cz, CC1 and CC2 as repeated instances of the drawn MIM unit (plan step 5.2).
+   * - R29
+     - Nothing yet.
+     - The step bench reads MPZ and M9R4 by name; it must read Cz·dV(Z)/dt and a labelled net
+       before the extracted netlist (plan step 5.4).
+   * - R30
+     - Nothing yet.
+     - The quad's per-device widths, read from the schematic by the layout script (plan step 5.4).
+   * - R31
+     - Nothing yet.
+     - The floorplan measured from the primitives. The bias reference now adds RC, seventeen
+       xhigh_po segments of W = 0.69 um and L = 82 um, and MCT1 (40 um²) and MCTC (100 um²)
+       to what the layout must place (plan steps 5.2 and 5.5).
+   * - R32
+     - Nothing yet.
+     - The three layout faults reaching named groups of the block (plan step 5.5).
+   * - R33
+     - Nothing yet.
+     - The array of series stacks (plan step 5.1).
+   * - R34
+     - Nothing yet.
+     - The OK detector and its pin (plan step 4).
+   * - R35
+     - The schematic's room, which R35 found too small for any drawn quad, is now R36's: the
+       gain-8 margin is 53.2 degrees at worst and the X loop's 50.6, against the targets of 52
+       and 50 (CI run of commit 1415a70, doc/cfdda.rst, section Findings of the flatter
+       reference).
+     - The node A study with the whole extracted region, tails and wells included (plan step
+       5.1). The X loop has 0.6 degrees over its target at ss_m40_3v0_rclow, against about 16
+       degrees that the prototype's wells took at gain 1, so the pairs must be drawn short with
+       small wells, or the X loop given margin of its own, before the gain-8 margin's room is
+       of use.
+   * - R36
+     - The bias reference with a CTAT branch (doc/cfdda.rst, section Bias reference): I0 at
+       -40 C is 1.27 to 1.34 times the old reference's and at 85 C 0.944 to 0.987 times, at
+       every process and resistor corner (``make sizing`` at commits 353b00a and 1415a70). On
+       the schematic: gain 8 at least 53.2 degrees (ff_85_3v6_rchigh), the X loop at least 50.6
+       (ss_m40_3v0_rclow), 26.01 uA at ff_85_3v6_rclow at code 4 and 28.38 uA at code 7, every
+       row met before still met (CI run of commit 1415a70). The slow-corner wake-up on a
+       development bench: 81.0 us with the old slew branch and 93.8 us with the gain of one,
+       which now meets falling_edge_faster (106.8 us with the old reference).
+     - The powerdown bench (plan step 4) and the extracted netlist. The simulations carry no
+       temperature coefficient for xhigh_po, although the kit's model file gives one
+       (doc/cfdda.rst, section Bias reference).

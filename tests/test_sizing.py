@@ -91,6 +91,14 @@ def test_the_slope_check_catches_a_factor_of_two_at_one_end():
     assert sizing.slope_rows([("tt_cold", "tt_hot")], hand, SLOPE_SIM)[0][4]
 
 
+def test_chosen_corners_take_all_or_known_names_and_refuse_others():
+    corners = {"a": {}, "b": {}}
+    assert sizing.chosen_corners(corners, "all") == ["a", "b"]
+    assert sizing.chosen_corners(corners, "b,a") == ["b", "a"]
+    with pytest.raises(sizing.SizingError, match="no corner c"):
+        sizing.chosen_corners(corners, "a,c")
+
+
 def test_the_slope_check_refuses_corners_with_no_pair():
     with pytest.raises(sizing.SizingError, match="no pair"):
         sizing.slope_rows([], SLOPE_SIM, SLOPE_SIM)

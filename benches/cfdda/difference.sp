@@ -21,6 +21,11 @@ Rf OUT X 20k
 CL OUT 0 10p
 RL OUT REF 100k
 
+* 200 iterations for a sweep point started from the one before (ngspice's default is 100):
+* under the fault rf_shorted (Rf = 0) at ff_85_3v6, with the bias reference's CTAT branch, one
+* point of the second sweep failed both gmin and source stepping, and the run gave no value
+* (doc/cfdda.rst, section Models)
+.options itl2=200
 .control
 * plots: dc1 drive 1, dc2 drive 2, tran1
 dc Vd -0.2 0.2 0.05

@@ -203,10 +203,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corners = sizing.load_corners()
-        names = list(corners) if args.corners == "all" else args.corners.split(",")
-        for name in names:
-            if name not in corners:
-                raise StudyError(f"no corner {name}")
+        names = sizing.chosen_corners(corners, args.corners)
         if args.jobs < 1:
             raise StudyError("--jobs must be at least 1")
         os.makedirs(args.out, exist_ok=True)

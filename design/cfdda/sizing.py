@@ -166,6 +166,16 @@ def load_corners(path=LIMITS):
     return corners
 
 
+def chosen_corners(corners, spec):
+    """the corner names that a --corners argument gives: "all", or names joined by commas,
+    each of which must be a corner of the limits file"""
+    names = list(corners) if spec == "all" else spec.split(",")
+    for name in names:
+        if name not in corners:
+            raise SizingError(f"no corner {name} in {LIMITS}")
+    return names
+
+
 def model_header(corner, pdk_root=None):
     """the kit's combined model files for a corner, each checked to exist"""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -1313,10 +1323,7 @@ def main(argv=None):
     try:
         sizes = load_sizes()
         corners = load_corners()
-        names = list(corners) if args.corners == "all" else args.corners.split(",")
-        for name in names:
-            if name not in corners:
-                raise SizingError(f"no corner {name} in {LIMITS}")
+        names = chosen_corners(corners, args.corners)
         if args.jobs < 1:
             raise SizingError("--jobs must be at least 1")
         with open(NETLIST) as handle:

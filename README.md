@@ -63,13 +63,13 @@ design/cfdda/cfdda.spice, typed by hand. On that schematic the follower, gain, d
 common-mode, buffer, offset, swing and trim benches hold the rows quiescent_current,
 follower_bandwidth, phase_margin, gain_error, gain_phase_margin, swing_high, swing_low and
 the project's rows x_loop_margin, buffer_phase_margin, slew_branch_ripple, slew_vs_hand,
-trim_phase_margin and trim_quiescent_current at all 17 corners (or the corners the row
-names), tail_loss at ss_m40_3v0, and offset_3sigma and the project's gain_error_mismatch
-under 40 mismatch samples at tt_27_3v3, ss_m40_3v0 and ff_85_3v6 (doc/cfdda.rst). The faults
-quad_device_shrunk and isb_source_widened are caught on the schematic. The project's row
-falling_edge_faster is not met on the schematic (0.87 at ff_85_3v6_rclow; doc/cfdda.rst,
-section Slew), and the stretch row trim_tracking reads -42 % to +147 % against ±30 % (section
-Trim codes). The block is not laid out, and its power-down bench, OK detector and controller
+falling_edge_faster, trim_phase_margin and trim_quiescent_current at all 17 corners (or the
+corners the row names), tail_loss at ss_m40_3v0, and offset_3sigma and the project's
+gain_error_mismatch under 40 mismatch samples at tt_27_3v3, ss_m40_3v0 and ff_85_3v6
+(doc/cfdda.rst). The bias reference adds a CTAT current to its PTAT one, so that I0 moves by
+1.16 times between -40 C and 85 C instead of 1.57 (doc/cfdda.rst, section Bias reference).
+The faults quad_device_shrunk and isb_source_widened are caught on the schematic. The stretch
+row trim_tracking is missed (section Trim codes). The block is not laid out, and its power-down bench, OK detector and controller
 are not written yet, and the sizing script does not yet print the off device's current at
 ±200 mV, the OK detector's trip point or the leakage of the off devices, so `signoff run
 signoff/cfdda.toml` ends SIGNOFF OPEN, with every row, cell and fault of its specification
@@ -80,6 +80,8 @@ that the file's header explains. No check of signoff can hold them, so they are 
 and tests/test_pending.py fails while one is missing and its view or block does not exist, or
 while one is listed and it does.
 `make mc500` runs the offset bench under 500 mismatch samples at tt_27_3v3 and ss_m40_3v0,
-outside CI, and `python design/cfdda/swing_study.py` the swing bench's sensitivity to MN6 and
-gmin (doc/cfdda.rst, sections Offset and Output swing). The MIM capacitor and the poly
+outside CI, `python design/cfdda/swing_study.py` the swing bench's sensitivity to MN6 and
+gmin, and `make bias-study` the bias reference alone at 17 corners (start-up, power-down, VDD
+ramps and its CTAT loop's margin) (doc/cfdda.rst, sections Offset, Output swing and Bias
+reference). The MIM capacitor and the poly
 resistors (xhigh_po in the bias reference, res_high_po in the buffer) are not drawn yet.
