@@ -61,10 +61,10 @@ The difference bench sets ``.options itl2=200`` since the bias reference got its
 under the fault rf_shorted (Rf = 0) at ff_85_3v6, one point of its second DC sweep then failed
 gmin and source stepping in the CI run of commit 1415a70, so the run gave no value and signoff
 could not count the fault as caught. With 200 iterations from the point before, that run
-converges, the fault fails spec:gain_error at 16 of 17 corners, and the seventeen corners'
-gain_error without the fault are those of the CI run to within 1e-7 % (``signoff sim
-signoff/cfdda.toml difference --schematic`` on copies of the tree with and without the patch,
-2026-12-25). Under the fault the loop has no stable operating point, and its DC solutions are
+converges, the fault fails spec:gain_error at 16 of 17 corners (2.48 % at ss_m40_3v0 is
+under the 3 % limit, 4.54 % to 562 % elsewhere), and every gain_error and gain_error_mismatch
+figure without the fault is that of commit 1415a70's CI run to within 1e-7 % (CI run of commit
+dcbce2d, 2026-12-25). Under the fault the loop has no stable operating point, and its DC solutions are
 not unique: the same point gave 0.33 %, 486 %, 562 % and 1757 % with other iteration and
 stepping settings, so that fault's figures say only that the row fails.
 
@@ -81,7 +81,7 @@ fed with about I0/2 by two p-units in series on PB) across RC, seventeen segment
 (4.40 MOhm at tt): MCT1 senses VC and drives GC, and the follower MCT2 (W = 4 um, L = 1 um) holds
 VC at MCT1's own VGS and sinks VC/RC from PB. MPB1 therefore carries Ip + VC/RC, and its mirror
 gives that sum to MNB1. VC falls as the die warms (0.744 V at -40 C, 0.620 V at 27 C and
-0.512 V at 85 C at tt, 3.0 V), so the added current is largest at the cold end; it also raises
+0.512 V at 85 C at tt), so the added current is largest at the cold end; it also raises
 MNB1's current against MNB2's, which raises Ip through the logarithm, again most at the cold end.
 NB and PB feed every unit source of the block, so an n-unit or a p-unit carries I0, the sum.
 
@@ -276,7 +276,7 @@ candidate that met the issue's bounds on I0 (at least a fifth more at -40 C, no 
 every process and resistor corner) was run through the spec group (``signoff run
 signoff/cfdda.toml --only spec`` on a copy of the tree, 2026-12-25):
 
-- RB of seven segments of 20 um and RC of thirty-six, I0 1.43 to 1.54 times at -40 C and 0.86 to
+- RB of seven segments of 20 um and RC of thirty-six, I0 1.43 to 1.54 times at -40 C and 0.85 to
   0.93 times at 85 C, nearly flat over temperature: the gain-8 margin rose to 62.0 degrees at
   ss_m40_3v0_rchigh but fell to 49.7 degrees at ff_85_3v6_rchigh (55.1 before), the X loop fell
   to 48.2 degrees at ss_m40_3v0_rclow (54.9 before), and tail_loss read 1.46 % at ss_m40_3v0,
@@ -293,7 +293,11 @@ their number: one difference-bench run at tt_27_3v3 took 3.1 s of user time with
 reference, 4.6 s with thirty-six segments of 41 um, 4.4 s with nineteen of 82 um and 41 um,
 3.4 s with RC in five segments of 279 um and 3.6 s with RC as one ideal resistor (the least of
 three runs each, one thread, on this machine). The kept design has eighteen of 82 um, a length
-that a serpentine beside Cz can take; the layout (plan step 5.2) draws them.
+that a serpentine beside Cz can take; the layout (plan step 5.2) draws them. The CFDDA's
+sign-off took 2065 s on two cores in the CI run of commit dcbce2d (spec 1382 s, faults 683 s,
+most of it the seventeen runs of rf_shorted, whose loop oscillates), against 1280 to 1310 s
+before the CTAT branch; the whole .ci/run took 2463 s. Fewer, longer segments of RC are the
+lever if the block's sign-off must shrink.
 
 Two cautions. The kit's model file gives the xhigh_po body a temperature coefficient (tc1 of
 -1.47e-3 - 5e-7 rs per kelvin in its ``resbody`` model), but the resistance that the sizing
