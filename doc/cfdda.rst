@@ -975,7 +975,7 @@ supply-current figures come from its run at commit 1415a70 (in that commit's CI 
 plan targets read "none" missed.
 
 - I0, hand against ngspice, at all 17 corners: within 3.3 % (worst ff_85_3v6_rchigh, -3.3 %;
-  ss_m40_3v0_rchigh +0.5 %, ff_85_3v6_rclow +0.2 %), and the temperature slope within 1.1 %
+  ss_m40_3v0_rchigh +0.5 %, ff_85_3v6_rclow +0.2 %), and the temperature slope within 1.0 %
   (section Bias reference). Before the body factor was counted the same solve read 24 % low;
   before the channel-length modulation, 2.7 to 9.9 % low (both with the multiplier alone).
 - Operating point of the front end in the follower set-up at tt_27_3v3, ss_m40_3v0 and

@@ -31,7 +31,7 @@ The document Design review of the plan records one review of the architecture pl
      - high
      - The current budget counted one class-AB replica branch at 1 uA, but the floating control needs two stacks carrying I_SB each (4 uA). It also assumed a PTAT spread of -40 % to +60 %, while the reference in the kit follows 1/R (a factor of 0.68 to 1.40) and 220 kOhm gives 0.39 uA rather than 0.5 uA. With those numbers the fourfold I_SB fault broke the 30 uA row at no corner.
      - Each stack is budgeted at I_SB (17.9 uA at tt, about 25 uA worst case) and R is chosen by simulation (about 172 kOhm). The sizing script prints the supply current at all 17 corners, clean and with the I_SB source widened fourfold, and requires 10 % of margin on both sides of 30 uA.
-     - Covered in part: tests/test_sizing.py compares the sizing script's I0 with ngspice to within 10 % at tt_27_3v3, ff_85_3v6_rclow and ss_m40_3v0_rchigh (the script reads 2.5 % at worst over 17 corners). The script prints the supply current at 17 corners from the budget, clean (within 4.8 % of ngspice), with the I_SB source widened fourfold (past 33 uA at the seven hot corners, 45.3 uA at worst) and at code 7 (29.5 uA at worst, ff_85_3v6_rclow). The fault ``isb_source_widened`` draws every I_SB unit source four times as wide and fails spec:quiescent_current on the schematic at 16 of 17 corners (27.7 to 46.0 uA, the most at ff_85_3v6_rclow; 9 of 17 corners before the flatter bias reference raised I0 at the cold corners), and the trim bench reads 28.38 uA at code 7 at ff_85_3v6_rclow, under the project row trim_quiescent_current's 30 uA (CI run of commit 1415a70; 29.69 uA before). The kit's I0 spread was 0.65 to 1.47 of tt with the multiplier alone, not 0.68 to 1.40; with the CTAT branch it is 0.80 to 1.27 (doc/cfdda.rst, section Bias reference), and the buffer's stacks now carry I_SB/2 each (section Findings while building step 3).
+     - Covered in part: tests/test_sizing.py compares the sizing script's I0 with ngspice to within 10 % at tt_27_3v3, ff_85_3v6_rclow and ss_m40_3v0_rchigh (the script reads 3.3 % at worst over 17 corners with the CTAT branch, 2.5 % before), and its temperature slope within 5 % at the six pairs of corners that differ only in temperature (1.0 % at worst). The script prints the supply current at 17 corners from the budget, clean (within 4.8 % of ngspice), with the I_SB source widened fourfold (past 33 uA at the seven hot corners, 45.3 uA at worst) and at code 7 (29.5 uA at worst, ff_85_3v6_rclow). The fault ``isb_source_widened`` draws every I_SB unit source four times as wide and fails spec:quiescent_current on the schematic at 16 of 17 corners (27.7 to 46.0 uA, the most at ff_85_3v6_rclow; 9 of 17 corners before the flatter bias reference raised I0 at the cold corners), and the trim bench reads 28.38 uA at code 7 at ff_85_3v6_rclow, under the project row trim_quiescent_current's 30 uA (CI run of commit 1415a70; 29.69 uA before). The kit's I0 spread was 0.65 to 1.47 of tt with the multiplier alone, not 0.68 to 1.40; with the CTAT branch it is 0.80 to 1.27 (doc/cfdda.rst, section Bias reference), and the buffer's stacks now carry I_SB/2 each (section Findings while building step 3).
    * - R5
      - medium
      - The offset budget took half of the mirror term (2·(gm_n/gm_p)·σ(ΔVT)) and half of the tail term (ΔI_T over the gm of one device), and left out the X-stage copies, which reach the output through Rf. Corrected, 3σ plus systematic offset came to 12.8 to 13.7 mV against 15 mV, so a 40-sample fixed-seed run would pass or fail by chance. Halving both W and L of MP1 would not break the row either.

@@ -85,7 +85,8 @@ def test_reads_its_lines():
 
 
 @pytest.mark.parametrize("text, words", [
-    (OUT.replace("7.3e-02", "7.3e-0x"), "unparsed"),
+    (OUT.replace("7.3e-02", "7.3e-0x"), "cannot parse ipd_na"),
+    (OUT.replace("7.3e-02", "nan"), "not finite"),
     (OUT.replace("ipd_na = 7.3e-02\n", ""), "0 lines for ipd_na"),
     (OUT + "ipd_na = 1\n", "2 lines for ipd_na"),
     ("", "0 lines for i0_ua"),

@@ -45,7 +45,6 @@ PM_TOL = 5.0           # and its margin, in degrees
 FIGURES = ("i0_ua", "ipd_na", "off_pd", "start_us", "start_end_ua", "ramp_1ms_us",
            "ramp_1ms_end_ua", "off_1ms", "ramp_10ms_us", "ramp_10ms_end_ua", "off_10ms",
            "loop_pm_deg", "loop_ugf_mhz", "loop_pm_v_deg", "loop_ugf_v_mhz")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
@@ -120,16 +119,12 @@ def decks(corner, netlist):
 
 
 def parse(text, names):
-    """'name = number' lines; each name must appear exactly once and parse"""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise StudyError(f"{len(found)} lines for {name}")
-        if not re.fullmatch(NUMBER, found[0]):
-            raise StudyError(f"unparsed {name} = {found[0]!r}")
-        values[name] = float(found[0])
-    return values
+    """'name = number' lines, read by the sizing script's own reader: each name must appear
+    exactly once, parse and be finite"""
+    try:
+        return sizing.parse_values(text, names)
+    except sizing.SizingError as err:
+        raise StudyError(str(err))
 
 
 PRINTS = {"start": ("i0_ua", "ipd_na", "off_pd", "start_us", "start_end_ua"),
