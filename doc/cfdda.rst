@@ -57,16 +57,27 @@ to the five digits that signoff prints (``signoff run signoff/cfdda.toml --only 
 copy of the tree, 2026-12-25, against the CI run of commit 149e80f); only the worst figures
 were compared, not every corner's. The difference bench's run fell from 11.9 s to 8.1 s.
 
-The difference bench sets ``.options itl2=200`` since the bias reference got its CTAT branch:
-under the fault rf_shorted (Rf = 0) at ff_85_3v6, one point of its second DC sweep then failed
-gmin and source stepping in the CI run of commit 1415a70, so the run gave no value and signoff
-could not count the fault as caught. With 200 iterations from the point before, that run
-converges, the fault fails spec:gain_error at 16 of 17 corners (2.48 % at ss_m40_3v0 is
-under the 3 % limit, 4.54 % to 562 % elsewhere), and every gain_error and gain_error_mismatch
-figure without the fault is that of commit 1415a70's CI run to within 1e-7 % (CI run of commit
-dcbce2d, 2026-12-25). Under the fault the loop has no stable operating point, and its DC solutions are
-not unique: the same point gave 0.33 %, 486 %, 562 % and 1757 % with other iteration and
-stepping settings, so that fault's figures say only that the row fails.
+The difference bench reads its sweep from one transient instead of two DC sweeps. Under
+``set ngbehavior=hsa``, which signoff sets, ngspice solves every point of a DC sweep from zero
+by gmin stepping instead of from the point before, about 0.5 s a point here: the two sweeps of
+nine points took 9.0 s of the 10.3 s that one run took at tt_27_3v3 (user time, one thread).
+The input now walks a staircase through the same levels, each held 60 us and read at its end;
+drive 1 climbs from -200 mV to +200 mV and drive 2 comes down from +200 mV, so no step is larger
+than 50 mV. A run takes about 3 s. At tt_27_3v3 the levels lie within 3 uV of the DC sweep's.
+Over all 137 runs of ``signoff sim signoff/cfdda.toml difference --schematic`` (17 corners and
+40 samples at each of three corners, 2026-12-25), gain_error_pct moved by at most 0.0044 %
+against the CI run of commit 8459a36: the worst corner stays 0.609 % at ss_m40_3v0_rclow, and
+gain_error_mismatch reads 1.835 % at ss_m40_3v0 against 1.834 %. A first order, with drive 2
+climbing from -200 mV straight after drive 1's +200 mV, left the first level 250 uV short of
+its DC value after 60 us at the cold 3.6 V corners (0.260 % against 0.187 % at ss_m40_3v6).
+
+Under the fault rf_shorted (Rf = 0) the loop has no stable operating point, and its DC
+solutions were not unique: the same point gave 0.33 %, 486 %, 562 % and 1757 % with other
+iteration and stepping settings, and in the CI run of commit 1415a70 one point at ff_85_3v6
+converged to nothing at all, so the bench then needed 200 iterations a point (``.options
+itl2=200``) and still read 2.48 % at ss_m40_3v0, under the 3 % limit. The staircase shows the
+oscillation at every corner: the fault fails spec:gain_error at all 17, 98.0 % to 1288 %
+(``signoff sim`` on a patched copy, 2026-12-25), so its figures say only that the row fails.
 
 Bias reference
 --------------
@@ -926,9 +937,9 @@ resistors the same runs read 119.9 kHz, 66.4, 48.7 and 55.4 degrees. Before the 
 gain-8 margin there was 51.0 degrees: MN9's half unit on node A costs 2.3 degrees (a whole unit
 cost 4.4).
 
-The difference bench also steps d by 10 mV at each end of the sweep: OUT settled within
-0.0012 mV of the DC value 15 us after each step at every corner (``signoff sim
-signoff/cfdda.toml difference --schematic`` of 2026-12-25). With Rf = 0 in that bench
+The difference bench also steps d by 10 mV at each end of the sweep: 15 us after each step OUT
+lay within 0.013 mV of its value at the end of that level, at every corner (``signoff sim
+signoff/cfdda.toml difference --schematic`` with the staircase, 2026-12-25). With Rf = 0 in that bench
 (tests/faults/rf_shorted.patch), on attempt 1, the DC sweep still read 0.12 % at tt_27_3v3 and
 0.38 % at ss_m40_3v0, but the steps ended 37 mV and 181 mV off at tt_27_3v3 (90.5 %) and 119 mV
 and 179 mV off at ss_m40_3v0 (89.2 %) (``signoff sim`` on a patched copy). The fault
