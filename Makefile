@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 # the checkout's own aucor comes first, also in a copy of the project that a fault patches
 export PYTHONPATH := $(CURDIR)
 
-all: gds decks
+all: gds decks ctrl
 
 # the checkout itself goes on the path, as an editable install would put it
 $(VENV)/ready: pyproject.toml
@@ -21,6 +21,19 @@ gds: $(VENV)/ready
 
 decks: $(VENV)/ready
 	$(PY) benches/aucor/make_decks.py
+
+# the CFDDA's controller as a library for ngspice's d_cosim. vlnggen quits with status 0 on a
+# failed build and refuses to run beside a stale inputs.h, so the folder is cleared first and
+# the library's presence is the check. Verilator options go after --, as in
+# ngspice vlnggen -- -GREADY_COUNT=8 FILE.v. Without the -- they are dropped.
+CTRL := build/ctrl/cfdda_ctrl.so
+ctrl: $(CTRL)
+
+$(CTRL): design/cfdda/cfdda_ctrl.v
+	rm -rf build/ctrl
+	mkdir -p build/ctrl
+	cd build/ctrl && ngspice vlnggen -- $(CURDIR)/design/cfdda/cfdda_ctrl.v
+	@test -f $@ || { echo "ctrl: ngspice vlnggen wrote no $@"; exit 1; }
 
 # every cell of the library against its hand-written intent; a cell without one fails too
 check-layout: gds
@@ -73,4 +86,4 @@ test: all
 clean:
 	rm -rf build
 
-.PHONY: all gds decks check-layout sizing bias-study mc500 test clean
+.PHONY: all gds decks ctrl check-layout sizing bias-study mc500 test clean
