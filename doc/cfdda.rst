@@ -12,15 +12,18 @@ Status
 Built so far, in design/cfdda/cfdda.spice (typed by hand, kit devices only): the whole block
 ``cfdda`` as the three subcircuits it is made of, the bias reference ``cfdda_bias`` (with the
 bias-good detector), the front end ``cfdda_fe`` (transconductor, X stage with its
-slew-enhancement branch, and the Z node) and the rail-to-rail class-AB buffer ``cfdda_buf``.
-Ten benches in benches/cfdda/ run it on the schematic at all 17 corners: follower, gain,
-difference, step, common mode, the buffer alone, swing, supply rejection and trim codes, and
-the offset bench under mismatch (the difference bench too, for gain_error_mismatch); the
-sizing script design/cfdda/sizing.py checks its hand sizes against ngspice. Every row that
-those benches measure is met on the schematic except the stretch row trim_tracking (section
-Trim codes); falling_edge_faster is met since the flatter bias reference (sections Bias
-reference and Slew). The power-down bench, the OK detector and
-the controller are not written yet, and every row that needs them stands on signoff/pending. None of the parts is laid out, so the cells are listed with
+slew-enhancement branch, and the Z node), the rail-to-rail class-AB buffer ``cfdda_buf`` and
+the OK detector ``cfdda_ok``, and beside it the controller design/cfdda/cfdda_ctrl.v in
+Verilog. Fourteen benches in benches/cfdda/ run it on the schematic at all 17 corners: follower,
+gain, difference, step, common mode, the buffer alone, swing, supply rejection, trim codes,
+power-down, power-up, trim steps and supply ramps, and the offset bench under mismatch (the
+difference bench too, for gain_error_mismatch); the power-down, power-up and trim-step benches
+run the controller inside ngspice (section Power-down, OK and the controller). The sizing script
+design/cfdda/sizing.py checks its hand sizes against ngspice. Every row that those benches
+measure is met on the schematic except the stretch row trim_tracking (section Trim codes) and
+the project's row ok_trip_over_working_min, whose window the input stage leaves empty at two
+corners (section Power-down, OK and the controller); falling_edge_faster is met since the
+flatter bias reference (sections Bias reference and Slew). None of the parts is laid out, so the cells are listed with
 ``layout = ""`` in signoff/cfdda.toml, signoff notes them as not laid out, and each row is
 judged on the schematic as its item ROW/schematic while the row itself stays pending for the
 extracted netlist. The hand-over views (symbol, LEF, Verilog-A model, datasheet) and the
@@ -76,8 +79,14 @@ solutions were not unique: the same point gave 0.33 %, 486 %, 562 % and 1757 % w
 iteration and stepping settings, and in the CI run of commit 1415a70 one point at ff_85_3v6
 converged to nothing at all, so the bench then needed 200 iterations a point (``.options
 itl2=200``) and still read 2.48 % at ss_m40_3v0, under the 3 % limit. The staircase shows the
-oscillation at every corner: the fault fails spec:gain_error at all 17, 98.0 % to 1288 %
-(``signoff sim`` on a patched copy, 2026-12-25), so its figures say only that the row fails.
+oscillation at every corner (98.0 % to 1288 %), but its 1.13 ms of oscillating transient took
+30 to 1331 s a run (the sign-off of the working tree on eight cores, 2026-12-25). The bench
+therefore first simulates the first level alone, 30 us: where OUT moves by more than 1 mV
+peak to peak over its last 10 us the loop rings or oscillates, has no gain to measure, and
+gain_error_pct reads 1000 without the staircase. Without the fault OUT moves there by less
+than 1 uV (6.5e-8 mV at tt_27_3v3); under it by 186 mV to 316 mV, and the fault fails
+spec:gain_error at all 17 corners in 49 s of CPU time in all (``signoff sim`` on a patched
+copy, 2026-12-25).
 
 Bias reference
 --------------
@@ -2231,3 +2240,238 @@ weights alike. At code 4 the block then draws 20.9 uA (ss_m40_3v0_rchigh) to 48.
 (ff_85_3v6_rclow), past 30 uA at 9 of 17 corners (32.7 uA at tt_27_3v3), so
 quiescent_current fails (the faults group of the same run as above). The sizing script's
 budget reads 20.0 to 45.3 uA for the same fault, 4 to 11 % below ngspice.
+
+Power-down, OK and the controller
+---------------------------------
+
+The block is enabled and trimmed through a small controller, design/cfdda/cfdda_ctrl.v, which
+the system clocks. It takes an enable request, OK from the block and a requested trim code, all
+three asynchronous, and gives the block PD and TRIM[2:0] and the system a ready flag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk, rst_n
+     - input
+     - clock (32 kHz in the benches) and asynchronous reset
+   * - en
+     - input
+     - enable request, through two flops; PD is its registered complement, high out of reset
+   * - ok
+     - input
+     - the block's OK; low clears ready and its count at once, and its release is synchronised
+   * - req2, req1, req0
+     - input
+     - requested trim code, through two flops and a register
+   * - pd
+     - output
+     - the block's PD
+   * - t2, t1, t0
+     - output
+     - applied trim code, 4 out of reset, moved one LSB a clock towards the request
+   * - ready
+     - output
+     - high READY_COUNT (4) clocks after OK is seen high with PD low
+
+The count starts from OK, not from PD, so a slow supply ramp cannot raise ready early, and
+READY_COUNT with two clocks of synchroniser gives six clock edges, 187.5 us at 32 kHz, above the
+slowest wake-up below. Icarus runs the controller's own testbench (tests/cfdda_ctrl_tb.v, 13
+cases, in pytest with seven deliberate-bug patches that each must make named cases fail).
+``make`` builds it with Verilator through ngspice's vlnggen into build/ctrl/cfdda_ctrl.so, and
+the benches powerdown, powerup and trim_step run it inside ngspice through d_cosim, with
+adc_bridge and dac_bridge between it and the block. Verilator orders a model's ports for
+d_cosim with the edge-sensitive inputs first, so the module lists its inputs in that order and
+every Verilator release gives the decks the same port list (a test reads the generated header).
+Verilator starts every flop at 0 until the reset edge, so the benches hold PD high themselves
+over the first microsecond.
+
+**OK detector** (subcircuit ``cfdda_ok``, in cfdda.spice). A replica of one input finger and of
+its tail runs at about I0/6: the tail is a long p-unit narrowed to W = 1 um on PT with its
+cascode on CPT, and the input (W = 0.42 um, L = 20 um, body on its source, the current density
+of a quad finger with the inputs at 1.1 V) has its gate at VX. A 2:1 n-mirror sinks half the
+replica current from OKN against four pfets of W = 0.9 um, L = 20 um in series on PT, so OK rises
+once the replica keeps about 90 % of its current. VX is a PB pfet of W = 1 um, L = 16 um into
+86 lengths of RB's xhigh_po segment, 1.18 V at tt_27_3v3: I0 times a resistance of RB's kind
+moves little over temperature and resistor corner. OFF, high while the reference is off and in
+power-down, holds OKN at VDD and OK low. The detector draws 0.17 uA at tt_27_3v3 and 0.21 uA
+at ff_85_3v6_rclow. The reference of the comparison sits on PT because a PB pfet of W = 1 um
+did not follow PT's long units over the corners, and OK then never rose at several of them.
+
+**Working minimum and trip point.** The working minimum is the lowest VDD at which each input
+tail, with the inputs at 1.1 V, keeps within 1 % of its current with the inputs at VREF (the
+tail_loss row's criterion). The supply bench reads it and OK's trip points on slow ramps of VDD
+(3.6 V to 2.3 V and back over 2 ms each), and the sizing script prints the same figures at all
+17 corners; a test holds the ramp's working minimum to DC operating points at tt_27_3v3 within
+10 mV. The plan asks for the trip point between the working minimum and 3.0 V. ``signoff run
+signoff/cfdda.toml`` on a copy of the tree as committed with this section, 2026-12-25 (volts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - working minimum
+     - OK falls
+     - OK rises
+     - falls minus minimum
+   * - tt_27_3v3
+     - 2.941
+     - 2.812
+     - 2.825
+     - -0.129
+   * - tt_m40_3v0
+     - 2.920
+     - 2.840
+     - 2.852
+     - -0.079
+   * - tt_85_3v0
+     - 2.956
+     - 2.795
+     - 2.809
+     - -0.160
+   * - ss_m40_3v0
+     - 2.976
+     - 2.939
+     - 2.951
+     - -0.037
+   * - ss_85_3v0
+     - 3.014
+     - 2.888
+     - 2.902
+     - -0.126
+   * - ff_m40_3v0
+     - 2.866
+     - 2.742
+     - 2.754
+     - -0.124
+   * - ff_85_3v0
+     - 2.897
+     - 2.703
+     - 2.716
+     - -0.194
+   * - ss_m40_3v0_rclow
+     - 3.036
+     - 2.951
+     - 2.961
+     - -0.085
+   * - ss_m40_3v0_rchigh
+     - 2.928
+     - 2.938
+     - 2.950
+     - +0.009
+   * - ff_85_3v6_rclow
+     - 2.984
+     - 2.758
+     - 2.770
+     - -0.226
+   * - ff_85_3v6_rchigh
+     - 2.831
+     - 2.665
+     - 2.679
+     - -0.166
+
+OK rises below 3.0 V at every corner, 39 mV below it at worst (ss_m40_3v0_rclow; row
+ok_trip_headroom, met), but falls below the working minimum at 10 of the 11 corners (row
+ok_trip_over_working_min, missed and pending). The plan expected about 2.86 V at the slow
+corner; the block as sized needs 2.98 V at ss_m40_3v0 and more than 3.0 V at ss_85_3v0 and
+ss_m40_3v0_rclow, where the tail_loss row (judged at ss_m40_3v0 only) reads 1.21 % and 1.84 %
+at 3.0 V. There the window is empty, so no detector can meet the plan. The cause is the input
+stage's headroom: the quad's VSG is 1.57 V at ss_m40_3v0 with the inputs at 1.1 V, and the
+tail's long p-units leave about 0.3 V of knee. A study on a copy of the front end (2026-12-25)
+measured what it takes:
+
+- A VX fixed by hand at each corner puts the trip on the working minimum at 1.22 to 1.28 V, 45 mV
+  higher at 85 C than at -40 C and nearly the same over process and resistor corner; with the
+  present p-units even that fails at four corners.
+- Widening both pfets of the long p-unit from W = 4 um to 8 um lowers the working minimum by 70
+  to 110 mV (2.905 V at ss_m40_3v0, 2.908 at ss_85_3v0, 2.958 at ss_m40_3v0_rclow), and to 12 um
+  by a further 30 to 40 mV. At 12 um every corner has a window, but only for a VX of about
+  1.30 V held within about 10 mV over the corners at -40 C.
+- The resistor string that the detector uses moves VX by 153 mV over the corners, an nfet diode
+  with a string by 212 mV, and the difference of two nfet diodes with a string by 92 mV
+  (fitted to the fixed-VX scan, not built in the block).
+
+The detector kept is the best of these for the rest of the sequencing: OK high at every 3.0 V
+corner, and as close to the working minimum as that allows. What it costs is measured by the
+powerup bench below: ready still rises after OUT has settled on a 10 ms ramp at every corner.
+
+**Power-down.** In power-down the bias reference's gates go to the rails, OFF holds the output
+pair's gates at their rails, Z and node A are held at VSS, and the detector stops. The OFF
+clamps now hold AP at VDD and AN at VSS too: with only the output gates clamped, the floating
+class-AB device MB1 conducted from the clamped PG to the clamped NG, 2.58 uA at tt_27_3v3 in an
+operating point with PD high (11.6 nA at ff_85_3v6, where AP settled elsewhere). With the clamps
+the block draws 0.20 nA (ss_m40_3v0) to 1.38 nA (ff_85_3v6) with PD high, against the 100 nA
+limit (row powerdown_current, the powerdown bench).
+
+**Wake-up and ready.** The powerdown bench (benches/cfdda/powerdown.sp) releases PD through the
+controller with VDD settled, three times: a follower with IN1 at 0.7 V and at 1.1 V, and gain 8
+with IN1 at 1.1 V from Z at VSS. wake_us is the time from PD falling to OUT within 1 % of its
+expected value for good, and an end value more than 1 % off reads 10000. A fourth run releases
+PD 300 us into a 1 ms VDD ramp from 0 V, and the powerup bench does the same 3 ms into a 10 ms
+ramp; ready_margin_us is the time from OUT settled to ready rising in each run. The same sign-off
+run as the table above, at all 17 corners, but for the 10 ms ramp, whose first 50 mV now take
+15 us (the bench's header says why), from ``signoff sim signoff/cfdda.toml powerup
+--schematic`` on the committed tree, 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - least or largest
+     - corner
+   * - ipd_na
+     - 1.38 nA largest
+     - ff_85_3v6 (and its rc corners)
+   * - wake_us, follower at 0.7 V
+     - 36.4 us largest
+     - ss_m40_3v0_rchigh
+   * - wake_us, follower at 1.1 V
+     - 40.5 us largest
+     - ss_m40_3v0_rchigh
+   * - wake_us, gain 8 from Z at VSS
+     - 88.9 us largest (46.9 us least, ff_85_3v6_rclow)
+     - ss_m40_3v0_rchigh
+   * - ready_margin_us, settled VDD and 1 ms ramp
+     - 98.6 us least
+     - ss_m40_3v0_rchigh, gain 8
+   * - ready_margin_us, 10 ms ramp
+     - 56.7 us least
+     - ff_85_3v6_rclow
+   * - OUT's largest excursion past its expected value
+     - 692.6 mV
+     - ss_m40_3v0_rclow, follower at 0.7 V
+
+The excursion is OUT following Z down to VSS when the buffer wakes, before the loop brings it
+up to 0.7 V: PD holds Z at VSS so that every wake-up starts from the same state. The fault
+reference_stuck (tests/faults/reference_stuck.patch, NB held at VSS, design review R16's dead
+amplifier) fails wake_time: its OUT rests at VREF through the load and reads 10000.
+
+The gain-8 run at tt_27_3v3 and at ss_m40_3v0_rchigh, timed from PD falling (the third clock
+edge after en, 91.9 us after it in this run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - tt_27_3v3
+     - ss_m40_3v0_rchigh
+   * - en rises
+     - -91.9 us
+     - -91.9 us
+   * - PD falls
+     - 0
+     - 0
+   * - OUT within 1 % of 2.5 V for good
+     - 65.2 us
+     - 88.9 us
+   * - ready rises (six clock edges after OK is seen)
+     - 187.5 us
+     - 187.5 us
+
+**Trim steps.** The trim_step bench changes the request from 3 to 4, to 7 and to 0 while the
+block runs as a follower at VREF, with the request's bits skewed by 1 ns across a clock edge so
+that the controller registers 7, then 3, for one clock. The applied code moves by one LSB a
+clock at every corner (row trim_code_step), and OUT moves by 4.4 to 6.8 mV peak to peak over a
+change. The fault ctrl_code_jumps (the code loaded straight from the request) fails that row.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The document Design review of the plan records one review of the architecture plan, made before design work began, that looked for three kinds of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 and 2 of the plan's order of work (Foundation; Matching primitives and ``aucor check``) are built, and of step 3 (CFDDA sizing and schematic, every bench on the schematic) every bench except those that need the control logic of step 4 (power-down and wake-up); for the rows not covered yet, that column names the step that builds the test. The static trim bench (the plan's trim bench drives the codes through the controller of step 4) and the 500-sample run of step 6 are built already.
+The document Design review of the plan records one review of the architecture plan, made before design work began, that looked for three kinds of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 and 2 of the plan's order of work (Foundation; Matching primitives and ``aucor check``) are built, and step 3 (CFDDA sizing and schematic, every bench on the schematic); of step 4, the flatter bias reference and the control logic with its power-down, power-up and trim-step benches are built; for the rows not covered yet, that column names the step that builds the test. The static trim bench (the plan's trim bench drives the codes through the controller, which the trim_step bench does for the running changes) and the 500-sample run of step 6 are built already.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The document Design review of the plan records one review of the architecture pl
      - high
      - With OUT wired directly to X (no Rf), the current-feedback crossover rises above 4 MHz and node A acts as a second integrator, so the loop oscillates. A DC sweep still converges and shows a clean gain error, which hides the fault.
      - All benches keep Rf = 20 kOhm between OUT and X, and the difference sweep is run in the follower set-up.
-     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.013 mV of the level's value 15 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at all 17 corners, 98.0 % to 1288 %, since the bench reads its sweep from one staircase transient instead of two DC sweeps (``signoff sim`` on a patched copy, 2026-12-25; doc/cfdda.rst, section Models). With the DC sweeps and the flatter bias reference it had read 2.48 % at ss_m40_3v0, under the 3 % limit, and one point of the second sweep at ff_85_3v6 had converged only with 200 iterations a point (CI run of commit dcbce2d). The trim bench runs code 0 at all 17 corners with the same Rf (its loop margin reads 67.6 degrees or more).
+     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.013 mV of the level's value 15 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at all 17 corners since the bench reads its sweep from one staircase transient instead of two DC sweeps: its first level already rings by 186 to 316 mV, and the bench reads 1000 for a loop that rings (``signoff sim`` on a patched copy, 2026-12-25; doc/cfdda.rst, section Models). With the DC sweeps and the flatter bias reference it had read 2.48 % at ss_m40_3v0, under the 3 % limit, and one point of the second sweep at ff_85_3v6 had converged only with 200 iterations a point (CI run of commit dcbce2d). The trim bench runs code 0 at all 17 corners with the same Rf (its loop margin reads 67.6 degrees or more).
    * - R2
      - high
      - In the follower, X tracks OUT to within 30 mV and leaves the range of the input pairs beyond about 0.28 V of differential input. The swing figures then depend on the sign of random mismatch and on gmin. At ff, 85 C and 3.6 V the highest OUT was 1.78 V with an ideal buffer and 1.40 V with MN6 made 1 % narrow.
@@ -41,7 +41,7 @@ The document Design review of the plan records one review of the architecture pl
      - medium
      - With only PD and TRIM[2:0], the Verilog controller could not order power-up (reference first, then output stage). The output pair left its rails while I0 was still zero, and a running trim change from 3 to 4 could pass through 0 or 7 when the bits skew.
      - A bias-good detector inside the block holds the output pair until the reference runs. The controller moves the applied code by one LSB per clock and raises ready a fixed count of cycles after PD falls.
-     - The powerdown bench releasing PD during and after a 1 ms VDD ramp at ss_m40_3v0_rchigh and ff_85_3v6, printing wake_us and the peak OUT excursion. The trim bench stepping from 3 to 4 and from 7 to 0 while running, with 1 ns of skew between bits. The Icarus testbench of the controller. Not built yet. Step 4 (Control logic with co-simulation, power-down and trim benches) builds all three.
+     - Covered on the schematic: the bias-good detector (OFF) holds the output pair, and since step 4 AP and AN too (see Findings of step 4 below). The controller (design/cfdda/cfdda_ctrl.v) counts ready from OK, not from PD, and walks the code one LSB a clock; its Icarus testbench runs in pytest with seven deliberate-bug patches. The powerdown bench releases PD through the controller in ngspice's d_cosim with VDD settled and 300 us into a 1 ms ramp at all 17 corners and prints wake_us and the peak excursion of OUT (692.6 mV at most, OUT following Z down to VSS before it rises). The trim_step bench moves the request from 3 to 4 and from 7 to 0 with its bits skewed by 1 ns across a clock edge: the applied code moves one LSB a clock at every corner (project row trim_code_step), and the fault ctrl_code_jumps fails that row (doc/cfdda.rst, section Power-down, OK and the controller).
    * - R7
      - medium
      - KLayout picks source and drain from the geometry, so a rule of "gate tied to its source" would also accept a diode-connected end finger (MN5 in the mirror row) as a dummy. Deleting the dummy beside MN5 would then pass.
@@ -77,16 +77,16 @@ A second reading of the plan raised four more cases. Each sets a rule that a ben
      - Status
    * - In a follower whose load returns to VREF, the wake-up row can pass while the amplifier is still off.
      - The powerdown bench holds IN1 at 0.7 V and then at 1.1 V with the load to VREF, times OUT to within 1 % of V1 - V2 + V3, and reports the worse of the two.
-     - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The rule stands in the pending row of ``wake_time``.
+     - Covered on the schematic (R14): the powerdown bench's runs with IN1 at 0.7 V and at 1.1 V time OUT against IN1 and read 36.4 and 40.5 us at worst (ss_m40_3v0_rchigh). The fault reference_stuck, a dead reference, fails wake_time. wake_time stays pending for the extracted netlist.
    * - Phase margin is not measured at gains above 1.
      - The sizing script adds the capacitance of node A to the loop gain, and the gain bench prints the phase margin at gains 2, 4 and 8. Each must reach 45 degrees at all corners before layout starts.
      - Covered on the schematic: the gain bench and the project row ``gain_phase_margin``, least 53.2 degrees (ff_85_3v6_rchigh; 57.9 at ss_m40_3v0_rchigh) at 17 corners in the CI run of commit 1415a70 (48.0 degrees at ss_m40_3v0_rchigh before the flatter bias reference). The row stays pending for the extracted netlist. The sizing script adds node A's capacitance to its model of the X loop and prints its margin at gains 1 and 8 (49.2 degrees or more, gain 1 at ss_m40_3v0_rclow).
    * - During a supply ramp, ready can rise before OUT is valid.
      - The controller gets a supply-good input that keeps PD asserted and the ready counter cleared until VDD reaches 3.0 V. The ramp run checks that ready does not rise before OUT has settled.
-     - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The project's row ``ready_after_settled`` in signoff/cfdda.toml holds it and is pending.
+     - Covered on the schematic (R13): the OK output replaces the supply-good input, and the controller counts from it and clears ready at once when it falls. The project's rows ``ready_after_settled`` (settled VDD and the 1 ms ramp, least 98.6 us, ss_m40_3v0_rchigh) and ``ready_after_slow_ramp`` (the 10 ms ramp, least 56.7 us, ff_85_3v6_rclow) hold it, pending for the extracted netlist. OK's trip point lies below the plan's working minimum at 10 of 11 corners (Findings of step 4 below).
    * - At gain 8, waking up to a high output level can take longer than 100 us.
      - wake_us includes a gain-8 case that starts from Z = 0 with IN1 at 1.1 V. I(MP12) is raised within the current budget, or Z is precharged during wake-up, until that case meets 100 us. The ready count is set from the worst case.
-     - Not built yet, step 4 (Control logic with co-simulation, power-down and trim benches). The rule stands in the pending row of ``wake_time``. A development bench of that case (PD released with Z at VSS, no controller) reads 93.8 us at worst, at ss_m40_3v0_rchigh, with the flatter bias reference and the slew branch at a gain of one (doc/cfdda.rst, section Slew).
+     - Covered on the schematic (R12): the powerdown bench's gain-8 run from Z at VSS reads 88.9 us at worst (ss_m40_3v0_rchigh) through the controller, and the ready count of six clock edges at 32 kHz (187.5 us) lies above it. wake_time stays pending for the extracted netlist.
 
 Findings while building step 2
 ------------------------------
@@ -224,9 +224,11 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        R36 set for the layout's room, and the X loop 5.6 (R19); node A's layout capacitance
        (plan, section Node A in layout, R27, R35) is still to be measured in step 5.1.
    * - R16
-     - Nothing yet in a row. A development bench of the gain-8 wake-up from Z = 0 reads 93.8 us
-       at worst (ss_m40_3v0_rchigh), with a final value within 1 % of 2.5 V at every corner.
-     - The powerdown bench (plan step 4).
+     - The powerdown bench times the wake-up only with VDD settled, against the expected value
+       (IN1, or 2.5 V at gain 8), and an end value more than 1 % off reads 10000; the ramp runs
+       report only the ready margin. wake_time met on the schematic, 88.9 us at worst
+       (ss_m40_3v0_rchigh), and the fault reference_stuck (NB held at VSS) fails it.
+     - The extracted netlist.
    * - R17, R25
      - The proportional slew-enhancement branch, at a gain of one since the flatter bias
        reference, and the step bench: rising slew 1.043 to 1.046 of its hand value (row
@@ -299,7 +301,7 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        (R36) took the spread of I0 from 2.25 to 1.59 times over the corners, which is what the
        plan asked of a reference with a smaller corner spread; degeneration resistors that track
        it were not needed.
-     - The power-down and wake-up benches still to come, and the extracted netlist. The offset, swing, trim and mismatch rows hold on the schematic.
+     - The extracted netlist. The offset, swing, trim, mismatch, power-down, wake-up and ready rows hold on the schematic; OK's trip point does not (Findings of step 4 below).
 
 Cases from the review of the layout plan
 ----------------------------------------
@@ -340,8 +342,8 @@ prototype on the landed schematic with an extracted quad. Their state in the pro
      - Nothing yet.
      - The array of series stacks (plan step 5.1).
    * - R34
-     - Nothing yet.
-     - The OK detector and its pin (plan step 4).
+     - The OK detector ``cfdda_ok`` and the pin OK, with the port lists of signoff/cfdda.toml.
+     - Its layout (plan step 5).
    * - R35
      - The schematic's room, which R35 found too small for any drawn quad, is now R36's: the
        gain-8 margin is 53.2 degrees at worst and the X loop's 50.6, against the targets of 52
@@ -364,3 +366,44 @@ prototype on the landed schematic with an extracted quad. Their state in the pro
      - The powerdown bench (plan step 4) and the extracted netlist. The simulations carry no
        temperature coefficient for xhigh_po, although the kit's model file gives one
        (doc/cfdda.rst, section Bias reference).
+
+Findings of step 4
+------------------
+
+Building the controller, the OK detector and the power-down benches found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Case
+     - Cause and change
+     - Status
+   * - With PD high the block drew 2.58 uA at tt_27_3v3 (an operating point with PD high),
+       26 times the power-down limit, and 11.6 nA at ff_85_3v6.
+     - OFF held PG at VDD and NG at VSS, but the floating class-AB device MB1 between them had
+       its gate on AP, which floated low, so it conducted from one clamp to the other. OFF now
+       also holds AP at VDD and AN at VSS, and PD holds node A at VSS, so MN7 no longer sinks
+       from X through the feedback network in power-down.
+     - Covered on the schematic: powerdown_current, 0.20 to 1.38 nA at 17 corners through the
+       controller (doc/cfdda.rst, section Power-down, OK and the controller).
+   * - The plan puts OK's trip point between the working minimum (each tail within 1 % with the
+       inputs at 1.1 V) and 3.0 V, and expected about 2.86 V at the slow corner. The block as
+       sized needs 2.98 V at ss_m40_3v0, 3.01 V at ss_85_3v0 and 3.04 V at ss_m40_3v0_rclow.
+     - The window is empty at two corners and 24 mV wide at ss_m40_3v0. The detector kept rises
+       below 3.0 V everywhere (39 mV below at worst) and falls 37 to 226 mV below the working
+       minimum at 10 of 11 corners. A fixed VX set by hand at each corner would not fit four
+       corners with the present long p-units; at W = 12 um instead of 4 um every corner fits,
+       with a VX of about 1.30 V held within about 10 mV, which none of the three VX circuits
+       studied comes near.
+     - Open: the project row ok_trip_over_working_min is missed and pending. The ready margin,
+       which the trip point is there for, is met on both ramps (least 56.7 us). The cause is the
+       input stage's headroom, to be taken up with the front end before its layout.
+   * - Under ``set ngbehavior=hsa``, which signoff sets, ngspice solves every point of a DC
+       sweep from zero by gmin stepping, about 0.5 s a point in the block.
+     - The difference bench reads its sweep from one staircase transient: 3 s a run instead of
+       10 s, within 0.0044 % of the DC sweep over all 137 runs, and the fault rf_shorted is now
+       caught at all 17 corners instead of 16, by a first check that reads 1000 for a loop
+       that rings.
+     - Covered (doc/cfdda.rst, section Models).
+

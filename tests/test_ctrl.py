@@ -12,7 +12,7 @@ TESTBENCH = os.path.join(ROOT, "tests", "cfdda_ctrl_tb.v")
 FAULTS = os.path.join(ROOT, "tests", "faults")
 DECK = os.path.join(ROOT, "tests", "cases", "ctrl_cosim.sp")
 LIBRARY = os.path.join(ROOT, "build", "ctrl", "cfdda_ctrl.so")
-READY_COUNT = 16
+READY_COUNT = 4
 
 CASES = [
     "reset_state", "enable", "trim_single_steps", "trim_large_move", "trim_request_change",
@@ -64,7 +64,7 @@ def check_all_pass(results):
         raise RunError(f"cases seen: {[name for name, _ in results]}")
 
 
-@pytest.mark.parametrize("ready_count", [READY_COUNT, 3])
+@pytest.mark.parametrize("ready_count", [READY_COUNT, 3, 16])
 def test_the_testbench_passes_every_case(tmp_path, ready_count):
     check_all_pass(run_testbench(str(tmp_path), parameters=[("READY_COUNT", ready_count)]))
 
@@ -198,8 +198,9 @@ def test_the_controller_runs_in_ngspice(tmp_path):
     assert code == pytest.approx([4] * 13 + [5, 6] + [7] * 35, abs=0.01)
     assert all(abs(b - a) < 1.01 for a, b in zip(code, code[1:]))
 
-    # ok rises at 20.2 us: two edges of synchroniser and READY_COUNT counted, so 37.5 us;
-    # it falls at 45.2 us, and ready with it before the next edge
-    assert ready == [0.0] * (21 + READY_COUNT) + [1.0] * 8 + [0.0] * 5
-    assert 37.5e-6 < times["ready_rose"] < 37.6e-6
+    # ok rises at 20.2 us: two edges of synchroniser, then READY_COUNT counted, so ready rises
+    # at 21.5 us + READY_COUNT us; ok falls at 45.2 us, and ready with it before the next edge
+    rose = (21.5 + READY_COUNT) * 1e-6
+    assert ready == [0.0] * (21 + READY_COUNT) + [1.0] * (24 - READY_COUNT) + [0.0] * 5
+    assert rose < times["ready_rose"] < rose + 0.1e-6
     assert 45.2e-6 < times["ready_fell"] < 45.22e-6

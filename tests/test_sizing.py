@@ -516,3 +516,45 @@ def test_a_netlist_without_cz_or_the_miller_capacitors_fails_before_any_run():
     no_cc = "\n".join(l for l in text.splitlines() if not l.startswith("XCC2 "))
     with pytest.raises(sizing.SizingError, match="1 in the buffer"):
         sizing.corner_run(corner("tt_27_3v3"), no_cc)
+
+
+def test_trip_window_holds_inside_and_misses_just_past_either_edge():
+    assert sizing.trip_window(2.90, 2.9001, 2.9999) == []
+    below = sizing.trip_window(2.90, 2.8999, 2.95)
+    assert len(below) == 1 and "below the working minimum" in below[0]
+    above = sizing.trip_window(2.90, 2.95, 3.0001)
+    assert len(above) == 1 and "above 3 V" in above[0]
+    assert len(sizing.trip_window(2.99, 2.95, 3.05)) == 2
+
+
+@pytest.mark.parametrize("values", [(math.nan, 2.9, 2.9), (2.9, math.inf, 2.9), (2.9, 2.9, math.nan)])
+def test_trip_window_misses_a_figure_that_is_not_finite(values):
+    assert sizing.trip_window(*values) == ["not finite"]
+
+
+def test_the_supply_bench_s_working_minimum_matches_a_dc_sweep():
+    """the ramp's working minimum against DC operating points of the same criterion, at one
+    corner: a tail with the inputs at 1.1 V carrying 1 % less than at VREF"""
+    c = corner("tt_27_3v3")
+    ramp = sizing.supply_run(c)["working_min_v"]
+    tails = ("@m.xdut.xfe.xmptac.msky130_fd_pr__pfet_g5v0d10v5[id]",
+             "@m.xdut.xfe.xmptbc.msky130_fd_pr__pfet_g5v0d10v5[id]")
+    rows = {}
+    for vcm in (0.9, 1.1):
+        deck = ("* supply dc\n" + sizing.model_header(c) + f".include {sizing.NETLIST}\n"
+                "Vdd VDD 0 3.3\nVpd PD 0 0\n"
+                f"Vcm CM 0 {vcm}\nVref REF 0 0.9\nBT2 T2 0 V = v(VDD)\nVt1 T1 0 0\nVt0 T0 0 0\n"
+                "Xdut VDD 0 CM CM CM X OUT PD T2 T1 T0 OK cfdda\n"
+                "Rf OUT X 20k\nCL OUT 0 10p\nRL OUT REF 100k\n"
+                f".control\nsave all {' '.join(tails)}\ndc Vdd 2.89 2.99 0.01\nset width=200\n"
+                f"let ita = abs({tails[0]})\nlet itb = abs({tails[1]})\nprint ita itb\n"
+                ".endc\n.end\n")
+        rows[vcm] = sizing.parse_table(sizing.ngspice(deck, timeout=600), 4)
+    vdd = [2.89 + 0.01 * k for k in range(11)]
+    loss = [100 * max(1 - b[2] / a[2], 1 - b[3] / a[3]) for a, b in zip(rows[0.9], rows[1.1])]
+    assert len(loss) == 11
+    # the highest VDD at which the loss is still past 1 %, and the next point up
+    k = max(i for i, x in enumerate(loss) if x > 1.0)
+    assert 0 < k < 10
+    dc = vdd[k] + (loss[k] - 1.0) / (loss[k] - loss[k + 1]) * 0.01
+    assert abs(ramp - dc) < 0.01, (ramp, dc)

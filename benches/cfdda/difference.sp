@@ -6,6 +6,8 @@
 * (OUT(d) - OUT(0))/d - 1. Drive 1 reaches -200 mV and +200 mV by a 10 mV step from
 * -+190 mV, and OUT 15 us after each of those steps must equal the DC value (settle_mv); its
 * gain error counts too. gain_error_pct is the worst of all, in percent.
+* OUT moving by more than 1 mV peak to peak over the first level's last 10 us marks a loop that
+* rings or oscillates, and gain_error_pct then reads 1000 without the staircase.
 * One transient instead of two DC sweeps: ngspice under ngbehavior=hsa solves every point of
 * a DC sweep from zero by gmin stepping, 0.5 s a point here. At tt_27_3v3 the levels at the
 * end of the holds lie within 3 uV of the DC sweep's (doc/cfdda.rst, section Models).
@@ -32,12 +34,23 @@ Vref REF 0 {vref}
 Vt2 T2 0 {vdd}
 Vt1 T1 0 0
 Vt0 T0 0 0
-Xdut VDD 0 IN1 IN2 IN3 X OUT PD T2 T1 T0 cfdda
+Xdut VDD 0 IN1 IN2 IN3 X OUT PD T2 T1 T0 OK cfdda
 Rf OUT X 20k
 CL OUT 0 10p
 RL OUT REF 100k
 
 .control
+* the first level alone: a loop that rings or oscillates there has no gain to measure, and its
+* transient over the whole staircase took up to 1331 s a run under the fault rf_shorted
+tran 1u 30u
+meas tran ring_v PP v(OUT) FROM=20u TO=30u
+let ring_mv = ring_v*1e3
+print ring_mv
+if ring_mv gt 1
+  let gain_error_pct = 1000
+  print gain_error_pct
+  quit
+end
 tran 1u 1132u
 
 * drive 1, levels -200 to +200 mV

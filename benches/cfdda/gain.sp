@@ -13,7 +13,7 @@ Vref REF 0 {vref}
 Vt2 T2 0 {vdd}
 Vt1 T1 0 0
 Vt0 T0 0 0
-Xdut VDD 0 IN1 IN2 IN3 X OUT PD T2 T1 T0 cfdda
+Xdut VDD 0 IN1 IN2 IN3 X OUT PD T2 T1 T0 OK cfdda
 * current-feedback loop probe between OUT and Rf
 Vc OUT NRF dc 0 ac 0
 Ic 0 NRF dc 0 ac 0
@@ -25,7 +25,7 @@ RL OUT REF 100k
 * the copy from parts, with the X-loop probe between X and MP4's gate
 Vddp VDDP 0 {vdd}
 Xpb VDDP 0 NBP PBP PD OFFP cfdda_bias
-Xpf VDDP 0 IN1 IN2 IN3 XP4 XP ZP NBP PBP PD cfdda_fe
+Xpf VDDP 0 IN1 IN2 IN3 XP4 XP ZP NBP PBP PD PTP CPTP cfdda_fe
 Xpo VDDP 0 ZP OUTP OUTP NBP PBP T2 T1 T0 OFFP cfdda_buf
 Vx XP XP4 dc 0 ac 0
 Ix 0 XP4 dc 0 ac 0

@@ -24,7 +24,7 @@ Vref REF 0 {vref}
 Vt2 T2 0 {vdd}
 Vt1 T1 0 0
 Vt0 T0 0 0
-Xdut VDD 0 IN1 IN2 IN3 X OUT PD T2 T1 T0 cfdda
+Xdut VDD 0 IN1 IN2 IN3 X OUT PD T2 T1 T0 OK cfdda
 Rf OUT X 20k
 CL OUT 0 10p
 RL OUT REF 100k

@@ -17,7 +17,7 @@ Vref REF 0 {vref}
 Vt2 T2 0 0
 Vt1 T1 0 0
 Vt0 T0 0 0
-Xdut VDD 0 IN1 IN2 IN3 X OUT PD T2 T1 T0 cfdda
+Xdut VDD 0 IN1 IN2 IN3 X OUT PD T2 T1 T0 OK cfdda
 * current-feedback loop probe between OUT and Rf
 Vc OUT NRF dc 0 ac 0
 Ic 0 NRF dc 0 ac 0

@@ -6,7 +6,7 @@
 // The ports come in the order that Verilator gives d_cosim (edge-sensitive inputs first), so one
 // port list in the benches serves every Verilator release.
 module cfdda_ctrl #(
-    parameter READY_COUNT = 16
+    parameter READY_COUNT = 4
 ) (
     input  wire clk,
     input  wire rst_n,

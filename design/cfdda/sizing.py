@@ -469,7 +469,7 @@ def follower(corner, control, netlist=NETLIST):
     return ngspice("* follower\n" + model_header(corner) + f".include {netlist}\n"
                    "Vdd VDD 0 {vdd}\nVpd PD 0 0\nVin IN 0 0.9\nVref REF 0 0.9\n"
                    "Vt2 T2 0 {vdd}\nVt1 T1 0 0\nVt0 T0 0 0\n"
-                   "Xdut VDD 0 IN REF REF X OUT PD T2 T1 T0 cfdda\n"
+                   "Xdut VDD 0 IN REF REF X OUT PD T2 T1 T0 OK cfdda\n"
                    "Rf OUT X 20k\nCL OUT 0 10p\nRL OUT REF 100k\n"
                    ".control\nop\n" + control + ".endc\n.end\n")
 
@@ -1177,7 +1177,7 @@ def loop_check(corner, fc, vref=0.9, rf=20e3):
                 f"Vdd VDD 0 {{vdd}}\nVpd PD 0 0\nVin IN 0 {vref}\nVref REF 0 {vref}\n"
                 "Vt2 T2 0 {vdd}\nVt1 T1 0 0\nVt0 T0 0 0\n"
                 "Xpb VDD 0 NB PB PD OFF cfdda_bias\n"
-                "Xpf VDD 0 IN REF REF X4 X Z NB PB PD cfdda_fe\n"
+                "Xpf VDD 0 IN REF REF X4 X Z NB PB PD PT CPT cfdda_fe\n"
                 "Xpo VDD 0 Z OUT OUT NB PB T2 T1 T0 OFF cfdda_buf\n"
                 "Vx X X4 dc 0 ac 0\nIx 0 X4 dc 0 ac 0\nIrx 0 X dc 0 ac 0\n"
                 f"Rf OUT X {rf:g}\nRg X REF 1e12\nCL OUT 0 {RF_LOAD['cl']:g}\n"
@@ -1249,6 +1249,32 @@ def i0_past_tolerance(hand, sim):
     if not (math.isfinite(hand) and math.isfinite(sim)) or sim <= 0 or hand <= 0:
         return True
     return abs(hand - sim) > I0_TOL * sim
+
+
+SUPPLY_DECK = os.path.join(ROOT, "benches", "cfdda", "supply.sp")
+SUPPLY_FIGURES = ["working_min_v", "ok_trip_down_v", "ok_trip_up_v"]
+TRIP_CEILING = 3.0                      # V, the plan's highest trip point
+
+
+def supply_run(corner, netlist=NETLIST):
+    """the supply bench's working minimum and OK trip points at a corner, from ngspice"""
+    with open(SUPPLY_DECK) as handle:
+        body = handle.read().split("\n", 1)[1]
+    out = ngspice("* supply\n" + model_header(corner) + f".include {netlist}\n" + body)
+    return parse_values(out, SUPPLY_FIGURES)
+
+
+def trip_window(working_min, trip_down, trip_up, ceiling=TRIP_CEILING):
+    """what keeps the OK trip point out of its window: OK falling below the working minimum,
+    or rising above the ceiling; a figure that is not finite is a miss too"""
+    if not all(math.isfinite(v) for v in (working_min, trip_down, trip_up)):
+        return ["not finite"]
+    missed = []
+    if trip_down < working_min:
+        missed.append(f"falls {(working_min - trip_down) * 1e3:.0f} mV below the working minimum")
+    if trip_up > ceiling:
+        missed.append(f"rises {(trip_up - ceiling) * 1e3:.0f} mV above {ceiling:g} V")
+    return missed
 
 
 def temperature_pairs(corners):
@@ -1339,7 +1365,8 @@ def main(argv=None):
             i0, r, p = hand_i0(c, sizes)
             run = corner_run(c, text)
             return {"c": c, "i0": i0, "r": r, "p": p, "i0_sim": ngspice_i0(c), "run": run,
-                    "fe": hand_front_end(c, sizes, i0, run), "off": offset_hand(c, sizes, i0)}
+                    "fe": hand_front_end(c, sizes, i0, run), "off": offset_hand(c, sizes, i0),
+                    "supply": supply_run(c)}
 
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             res = dict(zip(names + extra, pool.map(work, names + extra)))
@@ -1565,6 +1592,19 @@ def main(argv=None):
                           f"{s['vds'] - s['vdsat']:9.3f}  {'; '.join(notes)}")
             print(f"\ntolerances: ID {TOL['id'] * 100:.0f} %, VGS {TOL['vgs'] * 1e3:.0f} mV, "
                   f"gm {TOL['gm'] * 100:.0f} %; {failed_op} devices past them")
+        print(f"\nworking minimum (VDD where a tail, inputs at {CM_HIGH} V, loses "
+              f"{TARGET['loss'] * 100:.0f} % against VREF) and OK's trip point, from ngspice on "
+              f"slow ramps (benches/cfdda/supply.sp); the window is [working minimum, "
+              f"{TRIP_CEILING:g} V]")
+        print(f"{'corner':20} {'minimum':>8} {'OK falls':>8} {'OK rises':>8}  window")
+        for name in names:
+            v = res[name]["supply"]
+            missed = trip_window(v["working_min_v"], v["ok_trip_down_v"], v["ok_trip_up_v"])
+            if missed:
+                misses.append(f"{name}: OK trip " + ", ".join(missed))
+            print(f"{name:20} {v['working_min_v']:8.3f} {v['ok_trip_down_v']:8.3f} "
+                  f"{v['ok_trip_up_v']:8.3f}  {'; '.join(missed) or 'inside'}")
+
         print("\nplan targets missed: " + ("; ".join(misses) if misses else "none"))
         if i0_bad:
             print(f"FAIL: I0 off by {worst * 100:.1f} % at worst (tolerance "

@@ -1,0 +1,78 @@
+* CFDDA power-up on a slow supply ramp, with PD and TRIM from the controller
+* (design/cfdda/cfdda_ctrl.v) in ngspice's d_cosim, clocked at 32 kHz, and OK back into it.
+* Hand-written. Gain 8 (Rf = 20 kOhm from OUT to X, Rg = Rf/7 from X to VREF = 0.9 V),
+* IN1 at 1.1 V, load 10 pF || 100 kOhm to VREF, code 4. VDD rises from 0 V over 10 ms from
+* 100 us on, and en rises 3 ms into the ramp. The first 50 mV take 15 us, the 1 ms ramp's slope:
+* at 85 C ngspice needed about 26 iterations a step for the block's first 40 mV of a 10 ms ramp,
+* 100 s of a run, and nothing in the block works below 50 mV.
+*   ready_margin_us  time from OUT settled within 1 % of 2.5 V to ready rising; a run in which
+*                    ready does not rise, or whose OUT ends more than 1 % off, reads -10000
+*   ok_trip_v        VDD where OK rises for the last time; 99 if it never rises
+.param vref=0.9
+.param g8=2857.142857
+
+Vdd VDD 0 pwl(0 0 100u 0 115u 0.05 10100u {vdd} 10500u {vdd})
+Vin1 IN1 0 1.1
+Vin2 IN2 0 {vref}
+Vin3 IN3 0 {vref}
+Vref REF 0 {vref}
+Rg X REF {g8}
+
+Xdut VDD 0 IN1 IN2 IN3 X OUT PD T2 T1 T0 OK cfdda
+Rf OUT X 20k
+CL OUT 0 10p
+RL OUT REF 100k
+
+* controller: clock, reset, enable and the trim request (code 4)
+Vclk CLK_A 0 pulse(0 1 15.625u 10n 10n 15.615u 31.25u)
+Vrst RST_A 0 pwl(0 1 40n 1 50n 0 1u 0 1.01u 1)
+Ven EN_A 0 pwl(0 0 3100u 0 3100.01u 1)
+Vreq2 REQ2_A 0 1
+Vreq1 REQ1_A 0 0
+Vreq0 REQ0_A 0 0
+* OK counts as high above 1.5 V and as low below 1.0 V
+BOKN OKN_A 0 V = v(OK)/2.5
+* digital nets in lower case with a d_ prefix: ngspice shares one name space with the analog nets
+aadc [CLK_A RST_A OKN_A EN_A REQ2_A REQ1_A REQ0_A] [d_clk d_rst_n d_ok d_en d_req2 d_req1 d_req0] adc
+actrl [d_clk d_rst_n d_ok d_en d_req2 d_req1 d_req0] [d_pd d_t2 d_t1 d_t0 d_ready] ctrl
+adac [d_pd d_t2 d_t1 d_t0 d_ready] [PD_D T2_D T1_D T0_D READY_D] dac
+.model adc adc_bridge(in_low=0.4 in_high=0.6)
+.model ctrl d_cosim simulation="$ROOT/build/ctrl/cfdda_ctrl.so"
+.model dac dac_bridge(out_low=0 out_high=1 t_rise=10n t_fall=10n)
+* the controller's outputs at the block's supply
+Vhold HOLD 0 pwl(0 1 1u 1 1.01u 0)
+BPD PD 0 V = v(VDD)*max(v(PD_D), v(HOLD))
+BT2 T2 0 V = v(VDD)*v(T2_D)
+BT1 T1 0 V = v(VDD)*v(T1_D)
+BT0 T0 0 V = v(VDD)*v(T0_D)
+
+.control
+tran 10u 10520u
+
+let rdy = v(READY_D)
+let oklv = v(OK)/max(v(VDD), 0.1)
+let target = 0.9 + 8*0.2
+let band = 0.01*target
+* past 10500 us the error reads half the band, so an OUT that never settles crosses there
+let inw = time le 10500u
+let e = abs(v(OUT) - target)*inw + 0.5*band*(1 - inw)
+meas tran set_e WHEN e=band CROSS=LAST
+meas tran end_e FIND e AT=10490u
+meas tran rmax MAX rdy
+let ready_margin_us = -10000
+if rmax gt 0.5
+  meas tran ready_e WHEN rdy=0.5 RISE=LAST
+  let ready_margin_us = (ready_e - set_e)*1e6
+end
+if end_e gt band
+  let ready_margin_us = -10000
+end
+meas tran okmax MAX oklv
+let ok_trip_v = 99
+if okmax gt 0.5
+  meas tran ok_rise FIND v(VDD) WHEN oklv=0.5 RISE=LAST
+  let ok_trip_v = ok_rise
+end
+print ready_margin_us ok_trip_v
+.endc
+.end

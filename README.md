@@ -49,8 +49,13 @@ describes the drawing and the library's benches.
 
 ## Tools
 
-The project needs the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later, GNU make, and
-the sign-off command `signoff`, which runs KLayout, Magic, netgen and ngspice. Only a run
+The project needs the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later, GNU make, ngspice 45
+(its `vlnggen` script builds the CFDDA's controller for the d_cosim code model), Verilator and a
+C++ compiler, Icarus Verilog for the controller's own testbench, and the sign-off command
+`signoff`, which runs KLayout, Magic, netgen and ngspice. `.ci/run` installs iverilog,
+verilator, g++ and patch from Debian where they are missing. The benches run the controller
+through d_cosim with Verilator rather than the XSPICE digital models, so the Verilog that the
+Icarus testbench checks is the code that runs in them. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands on signoff/pending, which `make test` prints.
 
@@ -69,11 +74,17 @@ gain_error_mismatch under 40 mismatch samples at tt_27_3v3, ss_m40_3v0 and ff_85
 (doc/cfdda.rst). The bias reference adds a CTAT current to its PTAT one, so that I0 moves by
 1.16 times between -40 C and 85 C instead of 1.57 (doc/cfdda.rst, section Bias reference).
 The faults quad_device_shrunk and isb_source_widened are caught on the schematic. The stretch
-row trim_tracking is missed (section Trim codes). The block is not laid out, and its power-down bench, OK detector and controller
-are not written yet, and the sizing script does not yet print the off device's current at
-±200 mV, the OK detector's trip point or the leakage of the off devices, so `signoff run
-signoff/cfdda.toml` ends SIGNOFF OPEN, with every row, cell and fault of its specification
-that is not built or not met on signoff/pending. The CFDDA's hand-over views (symbol, LEF,
+row trim_tracking is missed (section Trim codes). The controller design/cfdda/cfdda_ctrl.v
+runs inside ngspice in the powerdown, powerup and trim_step benches, which hold
+powerdown_current, wake_time and the project's rows ready_after_settled, ready_after_slow_ramp
+and trim_code_step at all 17 corners, and the supply bench holds the project's row
+ok_trip_headroom; the faults reference_stuck and ctrl_code_jumps are caught. OK's trip point
+falls below the working minimum at 10 of 11 corners, so the project's row
+ok_trip_over_working_min is missed (doc/cfdda.rst, section Power-down, OK and the controller).
+The block is not laid out, and the sizing script does not yet print the off device's current
+at ±200 mV or the leakage of the off devices, so `signoff run signoff/cfdda.toml` ends SIGNOFF
+OPEN, with every row, cell and fault of its specification that is not built or not met on
+signoff/pending. The CFDDA's hand-over views (symbol, LEF,
 Verilog-A model and its comparison with the transistor netlist, datasheet), its corner-crossing
 study and the next release's three blocks have rows there too, under the project's own keys
 that the file's header explains. No check of signoff can hold them, so they are 'tool:' rows,
