@@ -363,9 +363,10 @@ prototype on the landed schematic with an extracted quad. Their state in the pro
        row met before still met (CI run of commit 1415a70). The slow-corner wake-up on a
        development bench: 81.0 us with the old slew branch and 93.8 us with the gain of one,
        which now meets falling_edge_faster (106.8 us with the old reference).
-     - The powerdown bench (plan step 4) and the extracted netlist. The simulations carry no
-       temperature coefficient for xhigh_po, although the kit's model file gives one
-       (doc/cfdda.rst, section Bias reference).
+     - The extracted netlist; the powerdown bench now times the wake-up through the
+       controller (88.9 us at worst, R16). The simulations carry no temperature coefficient for
+       xhigh_po, although the kit's model file gives one (doc/cfdda.rst, section Bias
+       reference), and the OK detector's VX leans on that resistor too.
 
 Findings of step 4
 ------------------
