@@ -84,7 +84,7 @@ oscillation at every corner (98.0 % to 1288 %), but its 1.13 ms of oscillating t
 therefore first simulates the first level alone, 30 us: where OUT moves by more than 1 mV
 peak to peak over its last 10 us the loop rings or oscillates, has no gain to measure, and
 gain_error_pct reads 1000 without the staircase. Without the fault OUT moves there by less
-than 1 uV (6.5e-8 mV at tt_27_3v3); under it by 186 mV to 316 mV, and the fault fails
+than 1 uV (6.5e-8 mV at tt_27_3v3); under it by 159 mV to 571 mV, and the fault fails
 spec:gain_error at all 17 corners in 49 s of CPU time in all (``signoff sim`` on a patched
 copy, 2026-12-25).
 
@@ -2297,7 +2297,7 @@ once the replica keeps about 90 % of its current. VX is a PB pfet of W = 1 um, L
 86 lengths of RB's xhigh_po segment, 1.18 V at tt_27_3v3: I0 times a resistance of RB's kind
 moves little over temperature and resistor corner. OFF, high while the reference is off and in
 power-down, holds OKN at VDD and OK low. The detector draws 0.17 uA at tt_27_3v3 and 0.21 uA
-at ff_85_3v6_rclow. The reference of the comparison sits on PT because a PB pfet of W = 1 um
+at ff_85_3v6_rclow (operating points of the study below). The reference of the comparison sits on PT because a PB pfet of W = 1 um
 did not follow PT's long units over the corners, and OK then never rose at several of them.
 
 **Working minimum and trip point.** The working minimum is the lowest VDD at which each input
@@ -2306,7 +2306,9 @@ tail_loss row's criterion). The supply bench reads it and OK's trip points on sl
 (3.6 V to 2.3 V and back over 2 ms each), and the sizing script prints the same figures at all
 17 corners; a test holds the ramp's working minimum to DC operating points at tt_27_3v3 within
 10 mV. The plan asks for the trip point between the working minimum and 3.0 V. ``signoff run
-signoff/cfdda.toml`` on a copy of the tree as committed with this section, 2026-12-25 (volts):
+signoff/cfdda.toml`` on eight cores, on a copy of the working tree made just before commit
+96fb298 with that commit's netlist and its supply, powerdown and trim_step benches, 2026-12-25
+(volts):
 
 .. list-table::
    :header-rows: 1
@@ -2389,9 +2391,10 @@ measured what it takes:
   to 110 mV (2.905 V at ss_m40_3v0, 2.908 at ss_85_3v0, 2.958 at ss_m40_3v0_rclow), and to 12 um
   by a further 30 to 40 mV. At 12 um every corner has a window, but only for a VX of about
   1.30 V held within about 10 mV over the corners at -40 C.
-- The resistor string that the detector uses moves VX by 153 mV over the corners, an nfet diode
-  with a string by 212 mV, and the difference of two nfet diodes with a string by 92 mV
-  (fitted to the fixed-VX scan, not built in the block).
+- Fitted to the fixed-VX scan, the trip's distance from the working minimum spreads over the
+  corners by 189 mV with the resistor string that the detector uses (its VX alone by 153 mV),
+  by 212 mV with an nfet diode and a string, and by 92 mV with the difference of two nfet
+  diodes and a string, which was not built because it needs a third branch and a follower.
 
 The detector kept is the best of these for the rest of the sequencing: OK high at every 3.0 V
 corner, and as close to the working minimum as that allows. What it costs is measured by the

@@ -16,7 +16,7 @@ The document Design review of the plan records one review of the architecture pl
      - high
      - With OUT wired directly to X (no Rf), the current-feedback crossover rises above 4 MHz and node A acts as a second integrator, so the loop oscillates. A DC sweep still converges and shows a clean gain error, which hides the fault.
      - All benches keep Rf = 20 kOhm between OUT and X, and the difference sweep is run in the follower set-up.
-     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.013 mV of the level's value 15 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at all 17 corners since the bench reads its sweep from one staircase transient instead of two DC sweeps: its first level already rings by 186 to 316 mV, and the bench reads 1000 for a loop that rings (``signoff sim`` on a patched copy, 2026-12-25; doc/cfdda.rst, section Models). With the DC sweeps and the flatter bias reference it had read 2.48 % at ss_m40_3v0, under the 3 % limit, and one point of the second sweep at ff_85_3v6 had converged only with 200 iterations a point (CI run of commit dcbce2d). The trim bench runs code 0 at all 17 corners with the same Rf (its loop margin reads 67.6 degrees or more).
+     - Covered on the schematic: the difference bench steps the input by ±10 mV at each end of its sweep and counts the settled error in gain_error_pct (within 0.013 mV of the level's value 15 us after each step at all 17 corners), and the fault ``rf_shorted`` (tests/faults/rf_shorted.patch, Rf = 0 in that bench) fails spec:gain_error at all 17 corners since the bench reads its sweep from one staircase transient instead of two DC sweeps: its first level already rings by 159 to 571 mV, and the bench reads 1000 for a loop that rings (``signoff sim`` on a patched copy, 2026-12-25; doc/cfdda.rst, section Models). With the DC sweeps and the flatter bias reference it had read 2.48 % at ss_m40_3v0, under the 3 % limit, and one point of the second sweep at ff_85_3v6 had converged only with 200 iterations a point (CI run of commit dcbce2d). The trim bench runs code 0 at all 17 corners with the same Rf (its loop margin reads 67.6 degrees or more).
    * - R2
      - high
      - In the follower, X tracks OUT to within 30 mV and leaves the range of the input pairs beyond about 0.28 V of differential input. The swing figures then depend on the sign of random mismatch and on gmin. At ff, 85 C and 3.6 V the highest OUT was 1.78 V with an ideal buffer and 1.40 V with MN6 made 1 % narrow.
