@@ -14,6 +14,7 @@ BENCHES = os.path.join(ROOT, "benches", "cfdda")
 STANDIN = os.path.join(ROOT, "tests", "cases", "wake_standin.spice")
 CODE_JUMPS = os.path.join(ROOT, "tests", "faults", "ctrl_code_jumps.patch")
 LIBRARY_IN_DECK = '"$ROOT/build/ctrl/cfdda_ctrl.so"'
+CONTROLLER_IN_DECK = ".include $ROOT/benches/cfdda/controller.inc\n"
 
 FIGURES = {
     "powerdown": ["ipd_na", "wake_a_us", "wake_b_us", "wake_c_us", "margin_a_us", "margin_b_us",
@@ -54,8 +55,12 @@ def run(folder, bench, params, library=LIBRARY):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(BENCHES, f"{bench}.sp")) as handle:
         body = handle.read().split("\n", 1)[1]
-    assert body.count(LIBRARY_IN_DECK) == 1, bench
-    body = body.replace(LIBRARY_IN_DECK, f'"{library}"')
+    with open(os.path.join(BENCHES, "controller.inc")) as handle:
+        controller = handle.read()
+    assert controller.count(LIBRARY_IN_DECK) == 1
+    assert body.count(CONTROLLER_IN_DECK) == 1, bench
+    controller = controller.replace(LIBRARY_IN_DECK, f'"{library}"')
+    body = body.replace(CONTROLLER_IN_DECK, controller)
     head = [f"* {bench} bench on the behavioural stand-in", f".param vdd={VDD}",
             f".include {STANDIN}"]
     head += [f".param {name}={value!r}" for name, value in params.items()]

@@ -11,8 +11,6 @@
 *               (benches/cfdda/powerup.sp has the 10 ms ramp).
 * ready_margin_us, in every run, is the time from OUT settled to ready rising; a run in which
 * ready does not rise, or whose OUT ends more than 1 % off, reads -10000.
-* The controller's flops start at 0 in Verilator until its reset edge at 50 ns, so the bench
-* holds PD high itself over the first microsecond as well.
 .param vref=0.9
 .param g8=2857.142857
 
@@ -35,29 +33,13 @@ Rf OUT X 20k
 CL OUT 0 10p
 RL OUT REF 100k
 
-* controller: clock, reset, enable and the trim request (code 4)
-Vclk CLK_A 0 pulse(0 1 15.625u 10n 10n 15.615u 31.25u)
-Vrst RST_A 0 pwl(0 1 40n 1 50n 0 1u 0 1.01u 1)
+* the controller's enable and trim request (code 4)
 Ven EN_A 0 pwl(0 0 20u 0 20.01u 1 450u 1 450.01u 0 560u 0 560.01u 1 960u 1 960.01u 0
 + 1080u 0 1080.01u 1 1480u 1 1480.01u 0 1880u 0 1880.01u 1)
 Vreq2 REQ2_A 0 1
 Vreq1 REQ1_A 0 0
 Vreq0 REQ0_A 0 0
-* OK counts as high above 1.5 V and as low below 1.0 V
-BOKN OKN_A 0 V = v(OK)/2.5
-* digital nets in lower case with a d_ prefix: ngspice shares one name space with the analog nets
-aadc [CLK_A RST_A OKN_A EN_A REQ2_A REQ1_A REQ0_A] [d_clk d_rst_n d_ok d_en d_req2 d_req1 d_req0] adc
-actrl [d_clk d_rst_n d_ok d_en d_req2 d_req1 d_req0] [d_pd d_t2 d_t1 d_t0 d_ready] ctrl
-adac [d_pd d_t2 d_t1 d_t0 d_ready] [PD_D T2_D T1_D T0_D READY_D] dac
-.model adc adc_bridge(in_low=0.4 in_high=0.6)
-.model ctrl d_cosim simulation="$ROOT/build/ctrl/cfdda_ctrl.so"
-.model dac dac_bridge(out_low=0 out_high=1 t_rise=10n t_fall=10n)
-* the controller's outputs at the block's supply
-Vhold HOLD 0 pwl(0 1 1u 1 1.01u 0)
-BPD PD 0 V = v(VDD)*max(v(PD_D), v(HOLD))
-BT2 T2 0 V = v(VDD)*v(T2_D)
-BT1 T1 0 V = v(VDD)*v(T1_D)
-BT0 T0 0 V = v(VDD)*v(T0_D)
+.include $ROOT/benches/cfdda/controller.inc
 
 .control
 tran 2u 2950u
