@@ -71,6 +71,21 @@ mc500: $(VENV)/ready
 	    cat build/mc500/$$c.txt; \
 	done
 
+# a bench in its full form, outside CI: finer time steps and longer holds than the short form
+# that sign-off runs (doc/cfdda.rst, section Short forms), for example
+# make benches-full BENCH=step CORNER=tt_27_3v3
+BENCH ?= step
+SAMPLES ?= 0
+CORNER ?= tt_27_3v3
+benches-full: all
+	signoff sim signoff/cfdda.toml $(BENCH) --schematic --samples $(SAMPLES) --corner $(CORNER) \
+	    -D form=full --out build/full/$(BENCH)
+
+# each short form against its full form at tt_27_3v3 and at the corners where its rows are
+# worst in the last sign-off run, outside CI
+forms: all
+	$(PY) design/cfdda/forms.py run --worst-from build/signoff/cfdda/spec/values.csv
+
 # each step prints its wall time, for the CI log; a failing step stops make
 timed = @start=$$(date +%s) && $(1) && echo "wall time $$(( $$(date +%s) - start )) s: $(1)"
 
@@ -86,4 +101,4 @@ test: all
 clean:
 	rm -rf build
 
-.PHONY: all gds decks ctrl check-layout sizing bias-study mc500 test clean
+.PHONY: all gds decks ctrl check-layout sizing bias-study mc500 benches-full forms test clean

@@ -18,7 +18,9 @@ Verilog. Fourteen benches in benches/cfdda/ run it on the schematic at all 17 co
 gain, difference, step, common mode, the buffer alone, swing, supply rejection, trim codes,
 power-down, power-up, trim steps and supply ramps, and the offset bench under mismatch (the
 difference bench too, for gain_error_mismatch); the power-down, power-up and trim-step benches
-run the controller inside ngspice (section Power-down, OK and the controller). The sizing script
+run the controller inside ngspice (section Power-down, OK and the controller). Sign-off runs
+the benches in short forms, with shorter holds and coarser time steps where the figures do not
+move (section Sign-off time). The sizing script
 design/cfdda/sizing.py checks its hand sizes against ngspice. Every row that those benches
 measure is met on the schematic except the stretch row trim_tracking (section Trim codes) and
 the project's row ok_trip_over_working_min, whose window the input stage leaves empty at two
@@ -64,7 +66,8 @@ The difference bench reads its sweep from one transient instead of two DC sweeps
 ``set ngbehavior=hsa``, which signoff sets, ngspice solves every point of a DC sweep from zero
 by gmin stepping instead of from the point before, about 0.5 s a point here: the two sweeps of
 nine points took 9.0 s of the 10.3 s that one run took at tt_27_3v3 (user time, one thread).
-The input now walks a staircase through the same levels, each held 60 us and read at its end;
+The input now walks a staircase through the same levels, each held 60 us (20 us in the short
+form that sign-off runs, section Sign-off time) and read at its end;
 drive 1 climbs from -200 mV to +200 mV and drive 2 comes down from +200 mV, so no step is larger
 than 50 mV. A run takes about 3 s. At tt_27_3v3 the levels lie within 3 uV of the DC sweep's.
 Over all 137 runs of ``signoff sim signoff/cfdda.toml difference --schematic`` (17 corners and
@@ -2282,7 +2285,8 @@ slowest wake-up below. Icarus runs the controller's own testbench (tests/cfdda_c
 cases, in pytest with seven deliberate-bug patches that each must make named cases fail).
 ``make`` builds it with Verilator through ngspice's vlnggen into build/ctrl/cfdda_ctrl.so, and
 the benches powerdown, powerup and trim_step run it inside ngspice through d_cosim, with
-adc_bridge and dac_bridge between it and the block. Verilator orders a model's ports for
+adc_bridge and dac_bridge between it and the block and its clock from a digital oscillator
+(section Sign-off time). Verilator orders a model's ports for
 d_cosim with the edge-sensitive inputs first, so the module lists its inputs in that order and
 every Verilator release gives the decks the same port list (a test reads the generated header).
 Verilator starts every flop at 0 until the reset edge, so the benches hold PD high themselves
@@ -2478,3 +2482,328 @@ block runs as a follower at VREF, with the request's bits skewed by 1 ns across 
 that the controller registers 7, then 3, for one clock. The applied code moves by one LSB a
 clock at every corner (row trim_code_step), and OUT moves by 4.4 to 6.8 mV peak to peak over a
 change. The fault ctrl_code_jumps (the code loaded straight from the request) fails that row.
+
+Sign-off time
+-------------
+
+The block's sign-off must end within 15 minutes on two cores (the architecture plan, section
+Build and CI; design review R41), and in the CI run of commit ebe5c96 it took 1783 s. What a
+run of a bench costs was measured with ngspice's ``rusage`` on single runs at tt_27_3v3, one
+thread, with signoff's own .spiceinit (2026-12-26):
+
+- Expanding the netlist takes about 0.5 s a run, most of it in the kit's transistor
+  subcircuits, and 0.8 s for a bench that carries the block and its copy from parts.
+- Every operating point goes straight to gmin stepping (section Models): about 500 Newton
+  iterations, 0.3 s for the block and 0.8 s for the block and its copy. Every AC run solves
+  one of its own.
+- A transient costs about 0.6 ms a Newton iteration, three to six iterations a time step.
+  Every event of the controller's clock cuts the time step, and so does every corner of a PWL
+  source.
+- AC points cost almost nothing: the gain bench took 8.62 s with 50 points a decade and 8.68 s
+  with 10.
+
+So the decks were changed where the operating points and time steps go. Some changes hold in
+both forms of a bench, and the others make a short form, which sign-off runs, beside the full
+form.
+
+**Changes in both forms.**
+
+- The controller's clock (benches/cfdda/controller.inc) is a digital oscillator, ngspice's
+  d_osc, rising at 15.63207 us + k x 31.25 us, between the trim_step bench's skewed request
+  bits as before. The analog pulse through a bridge put two breakpoints 10 ns apart on every
+  edge: the powerup bench at ff_85_3v6 took about 600 time steps every 500 us where 50 would
+  have done, about 17 an edge.
+- The gain bench's copy from parts has its own IN1, so one AC run carries an excitation of the
+  block and one of the copy: three AC runs a gain instead of five, and the first operating
+  point, which nothing read, is gone.
+- The follower bench no longer carries the copy from parts. The X loop in the follower set-up
+  is the gain bench's at gain 1, which the row x_loop_margin judges; the follower's own
+  x_loop_pm_deg was printed but judged by no row.
+- The follower, trim, buffer and step benches read the operating point of an AC run (option
+  keepopinfo) instead of solving one of their own before it: three operating points instead of
+  six in the follower (with the copy gone), 16 instead of 25 in the trim bench, 8 instead of 12
+  in the buffer bench, one instead of two in the step bench.
+- The difference bench runs one transient that stops after the first level for the ring check
+  and then goes on, instead of two transients, and integrates with Gear's method instead of the
+  trapezoidal rule (below).
+- The powerup bench's largest time step is 5 us instead of 10 us. The old clock's edges had put
+  time steps near OUT's settling on the ramp; without them the stand-in test of
+  tests/test_power_benches.py read the ready margin 3.7 us short at 10 us steps, past its 2 us.
+
+**Short forms.** signoff/cfdda.toml has ``form = "short"`` in its [vars] and includes
+benches/cfdda/form_$form.inc, which sets the parameter full_form; each deck takes its holds,
+steps and timeline from it. ``make benches-full BENCH=step CORNER=tt_27_3v3`` runs a bench in
+its full form through ``signoff sim ... -D form=full``. The benches not listed have one form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - full form
+     - short form
+   * - difference
+     - each level held 60 us, the +190 mV level 20 us; time steps of at most 1 us
+     - 20 us and 16 us; 2 us; the first level (30 us) and the 15 us to the settle readings are
+       the same
+   * - step
+     - each level held 60 us; time steps of at most 20 ns; the ramps run 10 us past their end
+     - 20 us; 50 ns for the step and for the ramps at 2 and 3 times the threshold, 100 ns for
+       the ramps at 0.4 and 1 times it, where the branch idles; the ramps end 1 us past the
+       window that is read
+   * - powerup
+     - VDD from 0 V
+     - VDD from 50 mV, the same ramp from 115 us on
+   * - trim_step
+     - changes to 4, 7 and 0 at 422, 700 and 1016 us, 1400 us in all; time step at most 1 us
+     - at 297, 480 and 672 us, 1060 us in all; 5 us
+   * - powerdown
+     - every run
+     - stops after the first wake run when OUT ends more than 1 % off 0.7 V, as under the
+       fault reference_stuck; the figures that the rows read are the same
+
+The difference bench's short form first held each level 20 us under the trapezoidal rule. Its
+gain error agreed with the full form within 0.008 percentage points at tt_27_3v3 and
+ss_m40_3v0_rclow, but one of 40 mismatch samples at ss_m40_3v0 read 0.388 % against 0.256 %:
+after 20 us a level still lay up to 45 uV from the full form's, 27 uV after 30 us and 6 uV after
+40 us, and time steps of 2 us instead of 1 us moved the gain error at tt_27_3v3 from 0.227 % to
+0.324 %. The error was the integration's, not the circuit's: under Gear's method the same sample
+read 0.261 % with 20 us holds and 2 us steps, and 0.258 % with 40 us and 1 us. So both forms now
+use Gear's method. Over the same 40 samples the short form reads every sample's gain error within
+0.0053 percentage points of the full form's and gain_error_mismatch 1.8341 % against 1.8328 %,
+and the full form every sample's within 0.0037 percentage points of the trapezoidal deck of
+commit ebe5c96 (``signoff sim signoff/cfdda.toml difference --schematic --samples 40 --corner
+ss_m40_3v0``, 2026-12-26). The fault rf_shorted still reads 1000 at all 17 corners, its first
+level ringing by 222 mV or more.
+
+**Short against full.** design/cfdda/forms.py runs each bench that has a short form in both
+forms at tt_27_3v3 and at the corners where its rows are worst in a sign-off run, and compares
+every figure it prints within the tolerance of the figure's kind (``make forms``; its tests are
+tests/test_forms.py). The tolerances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - tolerance
+   * - phase
+     - 0.5 degrees
+   * - bandwidth, time, current, capacitance, slew rate, ratio
+     - 1 % (currents at least 1 pA)
+   * - gain
+     - 0.1 %
+   * - gain error
+     - 0.02 percentage points
+   * - a percentage of a current
+     - 1 percentage point
+   * - gain margin
+     - 0.5 dB
+   * - voltage
+     - 2 mV
+   * - millivolts (glitch, excursion, lag, settle reading)
+     - 2 % or 0.05 mV, the larger
+   * - ripple
+     - 0.05 mV
+   * - codes
+     - equal
+
+``python design/cfdda/forms.py run`` with the worst corners of the sign-off run below, on the
+same copy of the tree (2026-12-26): 111 values compared, none past its tolerance. The short and
+full forms of the difference bench were also run under 40 mismatch samples at ss_m40_3v0
+(above).
+
+==========  =================  =================  ===========  ===========  ==========  =========
+bench       corner             figure             short        full         difference  tolerance
+==========  =================  =================  ===========  ===========  ==========  =========
+step        tt_27_3v3          cz_pf              15.1902      15.1902      0           0.152
+step        tt_27_3v3          i0_ua              0.525071     0.525071     0           0.00525
+step        tt_27_3v3          hand_vus           0.0432079    0.0432079    0           0.000432
+step        tt_27_3v3          thr_vus            0.0172832    0.0172832    0           0.000173
+step        tt_27_3v3          slew_rise_vus      0.0450674    0.0450684    -1.08e-06   0.000451
+step        tt_27_3v3          slew_fall_vus      0.0615856    0.0614763    +0.000109   0.000615
+step        tt_27_3v3          slew_ratio         1.04304      1.04306      -2.5e-05    0.0104
+step        tt_27_3v3          fall_over_rise     1.36652      1.36406      +0.00246    0.0136
+step        tt_27_3v3          settle_rise_us     7.34675      7.36028      -0.0135     0.0736
+step        tt_27_3v3          settle_fall_us     4.23104      4.24615      -0.0151     0.0425
+step        tt_27_3v3          lag_change_mv [1]  0.20332      0.20399      -0.00067    0.05
+step        tt_27_3v3          lag_change_mv [2]  0.05502      0.05617      -0.00115    0.05
+step        tt_27_3v3          lag_change_mv [3]  0.35996      0.36143      -0.00147    0.05
+step        tt_27_3v3          lag_change_mv [4]  21.9277      21.9968      -0.0691     0.44
+step        tt_27_3v3          ripple_mv [1]      0.0343538    0.0345766    -0.000223   0.05
+step        tt_27_3v3          ripple_mv [2]      0.0374707    0.0382469    -0.000776   0.05
+step        tt_27_3v3          ripple_mv [3]      0.425606     0.432156     -0.00655    0.05
+step        tt_27_3v3          ripple_mv [4]      0.464166     0.463068     +0.0011     0.05
+step        tt_27_3v3          iextra_ua [1]      2.30385e-06  2.30466e-06  -8.1e-10    1e-06
+step        tt_27_3v3          iextra_ua [2]      2.1048e-06   2.10531e-06  -5.1e-10    1e-06
+step        tt_27_3v3          iextra_ua [3]      0.0848465    0.0848464    +1.1e-07    0.000848
+step        tt_27_3v3          iextra_ua [4]      0.139568     0.139568     -1e-07      0.0014
+step        ff_85_3v6_rclow    cz_pf              13.4899      13.4899      0           0.135
+step        ff_85_3v6_rclow    i0_ua              0.664443     0.664443     0           0.00664
+step        ff_85_3v6_rclow    hand_vus           0.0615688    0.0615688    0           0.000616
+step        ff_85_3v6_rclow    thr_vus            0.0246275    0.0246275    0           0.000246
+step        ff_85_3v6_rclow    slew_rise_vus      0.0638165    0.0638239    -7.43e-06   0.000638
+step        ff_85_3v6_rclow    slew_fall_vus      0.0702247    0.0700869    +0.000138   0.000701
+step        ff_85_3v6_rclow    slew_ratio         1.03651      1.03663      -0.000121   0.0104
+step        ff_85_3v6_rclow    fall_over_rise     1.10042      1.09813      +0.00229    0.011
+step        ff_85_3v6_rclow    settle_rise_us     5.29911      5.31314      -0.014      0.0531
+step        ff_85_3v6_rclow    settle_fall_us     3.93352      3.94772      -0.0142     0.0395
+step        ff_85_3v6_rclow    lag_change_mv [1]  0.35854      0.35981      -0.00127    0.05
+step        ff_85_3v6_rclow    lag_change_mv [2]  0.1172       0.11574      +0.00146    0.05
+step        ff_85_3v6_rclow    lag_change_mv [3]  0.61787      0.61932      -0.00145    0.05
+step        ff_85_3v6_rclow    lag_change_mv [4]  22.692       22.6927      -0.0007     0.454
+step        ff_85_3v6_rclow    ripple_mv [1]      0.049788     0.0502467    -0.000459   0.05
+step        ff_85_3v6_rclow    ripple_mv [2]      0.0676819    0.0682052    -0.000523   0.05
+step        ff_85_3v6_rclow    ripple_mv [3]      0.344007     0.344595     -0.000588   0.05
+step        ff_85_3v6_rclow    ripple_mv [4]      0.108808     0.111397     -0.00259    0.05
+step        ff_85_3v6_rclow    iextra_ua [1]      3.80549e-06  3.80591e-06  -4.26e-10   1e-06
+step        ff_85_3v6_rclow    iextra_ua [2]      3.6094e-06   3.60974e-06  -3.43e-10   1e-06
+step        ff_85_3v6_rclow    iextra_ua [3]      0.107205     0.10718      +2.55e-05   0.00107
+step        ff_85_3v6_rclow    iextra_ua [4]      0.177208     0.177207     +8e-07      0.00177
+step        ss_85_3v0          cz_pf              15.1902      15.1902      0           0.152
+step        ss_85_3v0          i0_ua              0.559617     0.559617     0           0.0056
+step        ss_85_3v0          hand_vus           0.0460507    0.0460507    0           0.000461
+step        ss_85_3v0          thr_vus            0.0184203    0.0184203    0           0.000184
+step        ss_85_3v0          slew_rise_vus      0.0477165    0.0477149    +1.59e-06   0.000477
+step        ss_85_3v0          slew_fall_vus      0.0617932    0.0616193    +0.000174   0.000616
+step        ss_85_3v0          slew_ratio         1.03617      1.03614      +3.46e-05   0.0104
+step        ss_85_3v0          fall_over_rise     1.29501      1.29141      +0.0036     0.0129
+step        ss_85_3v0          settle_rise_us     7.15233      7.16475      -0.0124     0.0716
+step        ss_85_3v0          settle_fall_us     4.1238       4.13846      -0.0147     0.0414
+step        ss_85_3v0          lag_change_mv [1]  0.26259      0.2636       -0.00101    0.05
+step        ss_85_3v0          lag_change_mv [2]  0.05017      0.04931      +0.00086    0.05
+step        ss_85_3v0          lag_change_mv [3]  0.95106      0.96412      -0.0131     0.05
+step        ss_85_3v0          lag_change_mv [4]  22.5912      22.8607      -0.269      0.457
+step        ss_85_3v0          ripple_mv [1]      0.0376794    0.0379382    -0.000259   0.05
+step        ss_85_3v0          ripple_mv [2]      0.0442079    0.0438279    +0.00038    0.05
+step        ss_85_3v0          ripple_mv [3]      0.882395     0.894922     -0.0125     0.05
+step        ss_85_3v0          ripple_mv [4]      0.290483     0.30383      -0.0133     0.05
+step        ss_85_3v0          iextra_ua [1]      2.46961e-06  2.47033e-06  -7.24e-10   1e-06
+step        ss_85_3v0          iextra_ua [2]      3.51281e-06  3.50087e-06  +1.19e-08   1e-06
+step        ss_85_3v0          iextra_ua [3]      0.0910453    0.0910452    +1e-08      0.00091
+step        ss_85_3v0          iextra_ua [4]      0.1463       0.1463       +3e-07      0.00146
+step        ss_m40_3v0_rchigh  cz_pf              16.9741      16.9741      0           0.17
+step        ss_m40_3v0_rchigh  i0_ua              0.420141     0.420141     0           0.0042
+step        ss_m40_3v0_rchigh  hand_vus           0.0309399    0.0309399    0           0.000309
+step        ss_m40_3v0_rchigh  thr_vus            0.012376     0.012376     0           0.000124
+step        ss_m40_3v0_rchigh  slew_rise_vus      0.0323566    0.0323571    -5.04e-07   0.000324
+step        ss_m40_3v0_rchigh  slew_fall_vus      0.0535201    0.0534599    +6.03e-05   0.000535
+step        ss_m40_3v0_rchigh  slew_ratio         1.04579      1.0458       -1.63e-05   0.0105
+step        ss_m40_3v0_rchigh  fall_over_rise     1.65407      1.65218      +0.00189    0.0165
+step        ss_m40_3v0_rchigh  settle_rise_us     9.74528      9.76046      -0.0152     0.0976
+step        ss_m40_3v0_rchigh  settle_fall_us     6.29116      6.27771      +0.0134     0.0628
+step        ss_m40_3v0_rchigh  lag_change_mv [1]  0.167464     0.167575     -0.000111   0.05
+step        ss_m40_3v0_rchigh  lag_change_mv [2]  0.06912      0.06926      -0.00014    0.05
+step        ss_m40_3v0_rchigh  lag_change_mv [3]  0.29592      0.29617      -0.00025    0.05
+step        ss_m40_3v0_rchigh  lag_change_mv [4]  20.864       20.9564      -0.0923     0.419
+step        ss_m40_3v0_rchigh  ripple_mv [1]      0.0286459    0.0287316    -8.57e-05   0.05
+step        ss_m40_3v0_rchigh  ripple_mv [2]      0.0464847    0.0482461    -0.00176    0.05
+step        ss_m40_3v0_rchigh  ripple_mv [3]      0.255035     0.254724     +0.00031    0.05
+step        ss_m40_3v0_rchigh  ripple_mv [4]      0.719698     0.726489     -0.00679    0.05
+step        ss_m40_3v0_rchigh  iextra_ua [1]      1.44549e-06  1.44562e-06  -1.28e-10   1e-06
+step        ss_m40_3v0_rchigh  iextra_ua [2]      1.19951e-06  1.18552e-06  +1.4e-08    1e-06
+step        ss_m40_3v0_rchigh  iextra_ua [3]      0.0684034    0.0684056    -2.21e-06   0.000684
+step        ss_m40_3v0_rchigh  iextra_ua [4]      0.109923     0.109924     -8e-07      0.0011
+difference  tt_27_3v3          ring_mv            5.48337e-08  8.35186e-08  -2.87e-08   0.05
+difference  tt_27_3v3          ge1                0.22255      0.2208       +0.00175    0.02
+difference  tt_27_3v3          ge2                0.22785      0.2283       -0.00045    0.02
+difference  tt_27_3v3          settle_hi_mv       -0.008       0.002        -0.01       0.05
+difference  tt_27_3v3          settle_lo_mv       0.0083       -0.0009      +0.0092     0.05
+difference  tt_27_3v3          ge_t               0.22655      0.2198       +0.00675    0.02
+difference  tt_27_3v3          gain_error_pct     0.22785      0.2283       -0.00045    0.02
+difference  ss_m40_3v0_rclow   ring_mv            4.72439e-08  9.58569e-08  -4.86e-08   0.05
+difference  ss_m40_3v0_rclow   ge1                0.1786       0.1775       +0.0011     0.02
+difference  ss_m40_3v0_rclow   ge2                0.6095       0.60925      +0.00025    0.02
+difference  ss_m40_3v0_rclow   settle_hi_mv       -0.004       0.002        -0.006      0.05
+difference  ss_m40_3v0_rclow   settle_lo_mv       0.004        0            +0.004      0.05
+difference  ss_m40_3v0_rclow   ge_t               0.1806       0.1765       +0.0041     0.02
+difference  ss_m40_3v0_rclow   gain_error_pct     0.6095       0.60925      +0.00025    0.02
+powerup     tt_27_3v3          ready_margin_us    530.505      530.508      -0.003      5.31
+powerup     tt_27_3v3          ok_trip_v          2.82174      2.82175      -7e-06      0.002
+powerup     ff_85_3v6_rclow    ready_margin_us    56.666       56.671       -0.005      0.567
+powerup     ff_85_3v6_rclow    ok_trip_v          2.76739      2.7675       -0.000115   0.002
+trim_step   tt_27_3v3          code_step_max      1            1            0           0
+trim_step   tt_27_3v3          code_4             4            4            0           0
+trim_step   tt_27_3v3          code_0             0            0            0           0
+trim_step   tt_27_3v3          glitch_34_mv       5.1575       5.1575       0           0.103
+trim_step   tt_27_3v3          glitch_70_mv       5.7738       5.7734       +0.0004     0.115
+==========  =================  =================  ===========  ===========  ==========  =========
+
+**The changed decks against the old ones.** The full forms of the follower, gain, trim, buffer,
+step, difference, powerdown, powerup and trim_step benches ran at all 17 corners against the
+decks of commit ebe5c96 (``signoff sim`` of both trees, 2026-12-26; forms.py compare, 2244
+values; the difference bench again after it took Gear's method). Every figure that a row reads
+agrees within its tolerance: the follower's, trim bench's, buffer bench's and step bench's
+figures are the same to the digits that ngspice prints, the gain bench's phase margins within
+0.0003 degrees, the difference bench's gain error within 0.0019 percentage points and its settle
+readings within 0.013 mV, the wake times within 0.08 us, the ready margins within 0.21 us and
+ok_trip_v within 0.1 mV. What moved is two kinds of figure that no row reads, both the largest
+sampled point of a fast transient, which the old clock's time steps had sampled more finely:
+
+- powerdown's peak_b_mv and peak_c_mv, OUT's excursion past its expected value in the wake runs
+  at 1.1 V, by up to 1.05 mV of 8.6 mV and 3.96 mV of 58.0 mV (peak_mv, the largest over the
+  runs, is run a's 690 mV and moved by 0.01 mV). At ff_m40_3v6 a run with time steps of at most
+  0.1 us read peak_c_mv 59.3 mV; the old deck read 58.0 mV and the new one 54.1 mV.
+- trim_step's glitch_34_mv and glitch_70_mv by up to 0.24 mV of 6.3 mV. At ss_m40_3v0_rclow a
+  run with steps of at most 50 ns read 5.94 and 6.86 mV; the old deck 5.69 and 6.69 mV and the
+  new one 5.91 and 6.86 mV.
+
+**Wall time.** ``signoff run signoff/cfdda.toml`` on a copy of the working tree of this change, pinned to
+two cores with nothing else running (2026-12-26), took 807 s: 651 s for the spec group and
+156 s for the faults, which signoff runs two at a time in the order of signoff/cfdda.toml, so
+the two longest start first. It ended SIGNOFF OPEN with the same 24 of 51 spec items passing and
+the same five circuit faults caught as before. The run time of each bench, from each run's deck
+to the end of its log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench or fault
+     - runs
+     - run time, s
+     - longest run, s
+   * - difference (17 corners, 120 mismatch samples)
+     - 137
+     - 285
+     - 3.2
+   * - gain
+     - 17
+     - 182
+     - 14.4
+   * - powerdown
+     - 17
+     - 162
+     - 10.6
+   * - trim
+     - 17
+     - 124
+     - 10.1
+   * - step
+     - 17
+     - 114
+     - 9.0
+   * - powerup
+     - 17
+     - 99
+     - 6.5
+   * - offset (120 mismatch samples)
+     - 120
+     - 98
+     - 1.1
+   * - trim_step
+     - 17
+     - 69
+     - 4.5
+   * - supply
+     - 11
+     - 44
+     - 4.3
+   * - buffer, follower, swing, psrr, common_mode
+     - 69
+     - 94
+     - 2.4
+
+Together 1270 s for the spec group's 439 runs. The faults, each from its patch to the end of
+its run: quad_device_shrunk 115 s (120 offset runs), ctrl_code_jumps 72 s (the controller
+rebuilt, 17 trim_step runs), rf_shorted 54 s, isb_source_widened 27 s, reference_stuck 25 s
+(17 powerdown runs, which now stop after the first wake run) and the three layout faults 5 s
+each. The sign-off of commit ebe5c96 had taken 1783 s on a fresh clone pinned to two cores
+(spec 1474 s, faults 309 s).

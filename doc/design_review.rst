@@ -1,7 +1,7 @@
 Design review
 =============
 
-The document Design review of the plan records one review of the architecture plan, made before design work began, that looked for three kinds of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 and 2 of the plan's order of work (Foundation; Matching primitives and ``aucor check``) are built, and step 3 (CFDDA sizing and schematic, every bench on the schematic); of step 4, the flatter bias reference and the control logic with its power-down, power-up and trim-step benches are built; for the rows not covered yet, that column names the step that builds the test. The static trim bench (the plan's trim bench drives the codes through the controller, which the trim_step bench does for the running changes) and the 500-sample run of step 6 are built already.
+The document Design review of the plan records one review of the architecture plan, made before design work began, that looked for three kinds of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 and 2 of the plan's order of work (Foundation; Matching primitives and ``aucor check``) are built, and step 3 (CFDDA sizing and schematic, every bench on the schematic); of step 4, the flatter bias reference, the control logic with its power-down, power-up and trim-step benches, and the short forms that bring the block's sign-off within its CI budget are built; for the rows not covered yet, that column names the step that builds the test. The static trim bench (the plan's trim bench drives the codes through the controller, which the trim_step bench does for the running changes) and the 500-sample run of step 6 are built already.
 
 .. list-table::
    :header-rows: 1
@@ -367,6 +367,44 @@ prototype on the landed schematic with an extracted quad. Their state in the pro
        controller (88.9 us at worst, R16). The simulations carry no temperature coefficient for
        xhigh_po, although the kit's model file gives one (doc/cfdda.rst, section Bias
        reference), and the OK detector's VX leans on that resistor too.
+
+Cases from the review of step 4's resistors, headroom and CI budget
+-------------------------------------------------------------------
+
+The plan's review of its step 4 sections lists R37 to R41. Their state in the project:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Id
+     - What holds it now
+     - Still open
+   * - R37
+     - Nothing yet.
+     - The tempco bench runs the step bench's three rows at 17 corners with the kit's xhigh_po
+       coefficient restored, and the reference keeps the falling edge faster at the top of I0.
+   * - R38
+     - Nothing yet.
+     - The working minimum at most 2.85 V on the larger of its sign-off and tempco figures, and
+       the tempco bench's working minimum, tail loss and trip figures.
+   * - R39
+     - Nothing yet.
+     - The spread of OK's falling trip less the working minimum, with the hysteresis, inside the
+       window both ways; the sizing script prints it.
+   * - R40
+     - Nothing yet.
+     - The tempco bench names the parts as its cells or leaves the X-loop figure to a bench on
+       the parts, and counts its renames of both xhigh_po names, with a test that includes the
+       generic one.
+   * - R41
+     - Sign-off runs the block's benches in short forms, and design/cfdda/forms.py holds each
+       short form to its full form at tt_27_3v3 and at the corners where its rows are worst
+       (doc/cfdda.rst, section Sign-off time). The block's sign-off took 807 s on two cores on a
+       copy of the working tree of the change, 2026-12-26, against 1783 s for commit ebe5c96.
+     - The tempco bench and the tail-loss row at 17 corners add to the run; the plan's 20
+       minutes on two cores holds them. Extraction and the parts' own sign-off add more in
+       step 5.
 
 Findings of step 4
 ------------------

@@ -12,6 +12,7 @@ from test_ctrl import LIBRARY, RTL, built_library
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches", "cfdda")
 STANDIN = os.path.join(ROOT, "tests", "cases", "wake_standin.spice")
+FORMS = {form: os.path.join(BENCHES, f"form_{form}.inc") for form in ("short", "full")}
 CODE_JUMPS = os.path.join(ROOT, "tests", "faults", "ctrl_code_jumps.patch")
 LIBRARY_IN_DECK = '"$ROOT/build/ctrl/cfdda_ctrl.so"'
 CONTROLLER_IN_DECK = ".include $ROOT/benches/cfdda/controller.inc\n"
@@ -27,7 +28,7 @@ VDD = 3.3
 VREF = 0.9
 READY_COUNT = 4
 PERIOD = 31.25e-6
-FIRST_EDGE = 15.63e-6
+FIRST_EDGE = 15.632e-6
 BRIDGES = 10e-9
 HEADROOM = 0.3
 
@@ -48,7 +49,7 @@ class RunError(Exception):
     pass
 
 
-def run(folder, bench, params, library=LIBRARY):
+def run(folder, bench, params, library=LIBRARY, form="short", required=None):
     """runs the bench's deck on the stand-in; returns its figures and the whole output"""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -62,7 +63,7 @@ def run(folder, bench, params, library=LIBRARY):
     controller = controller.replace(LIBRARY_IN_DECK, f'"{library}"')
     body = body.replace(CONTROLLER_IN_DECK, controller)
     head = [f"* {bench} bench on the behavioural stand-in", f".param vdd={VDD}",
-            f".include {STANDIN}"]
+            f".include {FORMS[form]}", f".include {STANDIN}"]
     head += [f".param {name}={value!r}" for name, value in params.items()]
     deck = os.path.join(folder, f"{bench}.sp")
     with open(deck, "w") as handle:
@@ -85,7 +86,8 @@ def run(folder, bench, params, library=LIBRARY):
 
     figures = {name: float(value)
                for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-    missing = [name for name in FIGURES[bench] if name not in figures]
+    required = FIGURES[bench] if required is None else required
+    missing = [name for name in required if name not in figures]
     if missing:
         raise RunError(f"{bench}: no {', '.join(missing)}\n{done.stdout}")
     return figures, done.stdout
@@ -96,12 +98,12 @@ def bench_run(tmp_path_factory):
     """runs a bench once for each set of stand-in parameters in the module"""
     done = {}
 
-    def get(bench, **changes):
+    def get(bench, form="short", required=None, **changes):
         params = dict(BASE, **changes)
-        key = (bench, tuple(sorted(params.items())))
+        key = (bench, form, tuple(sorted(params.items())))
         if key not in done:
             folder = tmp_path_factory.mktemp(bench)
-            done[key] = run(str(folder), bench, params, built_library())
+            done[key] = run(str(folder), bench, params, built_library(), form, required)
         return done[key]
 
     return get
@@ -182,8 +184,9 @@ def test_wake_times_and_the_worst_of_them(bench_run, changes, slowest):
 
 
 def test_an_end_past_one_percent_reads_10000(bench_run):
-    # 7.5 mV is past run a's band (7 mV) and inside run b's (11 mV); run c has 60 mV
-    figures, _ = bench_run("powerdown", vos=7.5e-3)
+    # 7.5 mV is past run a's band (7 mV) and inside run b's (11 mV); run c has 60 mV. The full
+    # form runs every wake run whatever run a gives.
+    figures, _ = bench_run("powerdown", "full", vos=7.5e-3)
     params = dict(BASE, vos=7.5e-3)
     assert figures["wake_a_us"] == 10000
     assert figures["wake_b_us"] == pytest.approx(wake_us(params, 1.1, 1), rel=0.03)
@@ -227,9 +230,26 @@ def test_no_ok_reads_minus_10000(bench_run):
 
 
 def test_a_wake_run_ending_off_reads_minus_10000_margin(bench_run):
-    figures, _ = bench_run("powerdown", vos=7.5e-3)
+    figures, _ = bench_run("powerdown", "full", vos=7.5e-3)
     assert figures["margin_a_us"] == -10000
     assert figures["margin_c_us"] == -10000
+
+
+def test_the_short_form_stops_after_a_first_run_ending_off(bench_run):
+    required = ["ipd_na", "wake_a_us", "margin_a_us", "wake_us", "ready_margin_us"]
+    figures, out = bench_run("powerdown", "short", required, vos=7.5e-3)
+    full, _ = bench_run("powerdown", "full", vos=7.5e-3)
+    for name in required:
+        assert figures[name] == full[name], name
+    assert (figures["wake_us"], figures["ready_margin_us"]) == (10000, -10000)
+    assert "wake_b_us" not in figures and "margin_d_us" not in figures
+
+
+def test_the_short_form_runs_on_after_a_first_run_just_inside(bench_run):
+    # run a's end 6.5 mV off 0.7 V, inside its 7 mV band, so the transient goes on
+    figures, _ = bench_run("powerdown", vos=6.5e-3)
+    full, _ = bench_run("powerdown", "full", vos=6.5e-3)
+    assert figures == full
 
 
 def test_a_ramp_ending_below_the_band_reads_minus_10000(bench_run):
@@ -264,7 +284,9 @@ def test_powerup_without_ok_reads_minus_10000(bench_run):
 def codes(output):
     """the applied code at each clock edge, repeats dropped"""
     values = [round(float(value)) for value in re.findall(r"^code_k\s+=\s+(\S+)", output, re.M)]
-    assert len(values) == 32, output
+    # the short form reads edges 8 to 32, from the one before the change to 4 at edge 9 to the
+    # eleventh after the change to 0 at edge 21
+    assert len(values) == 25, output
     return [value for i, value in enumerate(values) if i == 0 or value != values[i - 1]]
 
 

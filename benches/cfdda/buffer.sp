@@ -23,15 +23,19 @@ Vref REF 0 0.9
 RX OUT XL 1e12
 VXL XL 0 0.9
 
+* the supply, for code 4's bit and the run near the top
+.csparam vdd_v = {vdd}
+
 .control
+* every AC run keeps its operating point as a plot of its own, op1 to op8
+option keepopinfo
 * runs: 0 and 1 codes 0 and 4 at rest, 2 near the top, 3 near the bottom
 foreach run 0 1 2 3
   if $run = 1
-    let vdd_v = op1.v(VDD)
     alter Vt2 dc = $&vdd_v
   end
   if $run = 2
-    let vtop = op1.v(VDD) - 0.5
+    let vtop = vdd_v - 0.5
     alter Vin dc = $&vtop
     alter VXL dc = 1.1
     alter RX = 20k
@@ -40,15 +44,16 @@ foreach run 0 1 2 3
     alter Vin dc = 0.3
     alter VXL dc = 0.7
   end
-  op
-  if $run < 2
-    let iq_ua = -i(Vdd)*1e6
-    print iq_ua
-  end
   alter @Vi[acmag] = 1
   alter @Ii[acmag] = 0
   ac dec 200 1k 100meg
   set first = $curplot
+  if $run < 2
+    let op_number = 2*$run + 1
+    set op_plot = op$&op_number
+    let iq_ua = -{$op_plot}.i(Vdd)*1e6
+    print iq_ua
+  end
   alter @Vi[acmag] = 0
   alter @Ii[acmag] = 1
   ac dec 200 1k 100meg

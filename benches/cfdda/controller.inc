@@ -3,12 +3,18 @@
 * block's supply. The deck gives EN_A, REQ2_A, REQ1_A and REQ0_A (0 V or 1 V); READY_D is ready.
 * Verilator starts every flop at 0 until the reset edge at 50 ns, so HOLD keeps PD high over the
 * first microsecond as well.
-Vclk CLK_A 0 pulse(0 1 15.625u 10n 10n 15.615u 31.25u)
+* The clock is digital, from d_osc, and rises at 15.63207 us + k x 31.25 us. An analog pulse
+* through a bridge cost each edge about 30 time steps, most of a run, for its two breakpoints
+* 10 ns apart. init_phase places the rising edge where the bridged pulse put it, between the
+* trim_step bench's skewed request bits.
+Vclkc CLKC 0 0
+aclk CLKC d_clk clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[32000 32000] duty_cycle=0.5 init_phase=-0.08145)
 Vrst RST_A 0 pwl(0 1 40n 1 50n 0 1u 0 1.01u 1)
 * OK counts as high above 1.5 V and as low below 1.0 V
 BOKN OKN_A 0 V = v(OK)/2.5
 * digital nets in lower case with a d_ prefix: ngspice shares one name space with the analog nets
-aadc [CLK_A RST_A OKN_A EN_A REQ2_A REQ1_A REQ0_A] [d_clk d_rst_n d_ok d_en d_req2 d_req1 d_req0] adc
+aadc [RST_A OKN_A EN_A REQ2_A REQ1_A REQ0_A] [d_rst_n d_ok d_en d_req2 d_req1 d_req0] adc
 actrl [d_clk d_rst_n d_ok d_en d_req2 d_req1 d_req0] [d_pd d_t2 d_t1 d_t0 d_ready] ctrl
 adac [d_pd d_t2 d_t1 d_t0 d_ready] [PD_D T2_D T1_D T0_D READY_D] dac
 .model adc adc_bridge(in_low=0.4 in_high=0.6)

@@ -1,9 +1,7 @@
 * CFDDA unity follower: Rf = 20 kOhm from OUT to X, 10 pF || 100 kOhm to VREF = 0.9 V, code 4
-* Hand-written. Prints iq_ua (the block's supply current at rest), bw_khz (closed loop from IN1),
-* pm_deg (the current-feedback loop, broken between OUT and Rf with a Tian probe) and
-* x_loop_pm_deg (the X stage's own loop, broken at MP4's gate with a Tian probe). The X loop is
-* measured on a second copy of the block built from its parts, cfdda_bias, cfdda_fe and
-* cfdda_buf, because MP4's gate is tied to X inside cfdda; that copy has its own supply.
+* Hand-written. Prints iq_ua (the block's supply current at rest), bw_khz (closed loop from IN1)
+* and pm_deg (the current-feedback loop, broken between OUT and Rf with a Tian probe). The X
+* stage's own loop in this set-up is the gain bench's at gain 1.
 .param vref=0.9
 Vdd VDD 0 {vdd}
 Vpd PD 0 0
@@ -22,31 +20,14 @@ Rf NRF X 20k
 CL OUT 0 10p
 RL OUT REF 100k
 
-* the copy from parts, with the X-loop probe between X and MP4's gate
-Vddp VDDP 0 {vdd}
-Xpb VDDP 0 NBP PBP PD OFFP cfdda_bias
-Xpf VDDP 0 IN1 IN2 IN3 XP4 XP ZP NBP PBP PD PTP CPTP cfdda_fe
-Xpo VDDP 0 ZP OUTP OUTP NBP PBP T2 T1 T0 OFFP cfdda_buf
-Vx XP XP4 dc 0 ac 0
-Ix 0 XP4 dc 0 ac 0
-Rfp OUTP XP 20k
-CLP OUTP 0 10p
-RLP OUTP REF 100k
-* Without this hint, ngspice's operating point put the copy in a false state at
-* ff_85_3v6_rchigh (ZP at VSS, OUTP at VDD, the buffer's output gates a volt below VSS,
-* 177 uA), with nodes beyond the rails that no junction diode of the schematic clamps; a ramp
-* of VDD from 0 V does not reach it. The hint starts the copy where the follower rests. The
-* same hint on OUT moved the block itself into another false state at ss_m40_3v6, so the
-* block gets none.
-.nodeset v(OUTP)={vref} v(ZP)={vref}
 
 .control
-* plots: op1; ac1 closed loop; ac2 ac3 current-feedback loop; ac4 ac5 X loop
-op
-let iq_ua = -i(Vdd)*1e6
-print iq_ua
+* plots: ac1 closed loop, with its operating point op1; ac2 ac3 current-feedback loop
+option keepopinfo
 alter @Vin1[acmag] = 1
 ac dec 50 1k 100meg
+let iq_ua = -op1.i(Vdd)*1e6
+print iq_ua
 let g = db(v(OUT))
 meas ac g0 FIND g AT=1k
 let g3 = g0 - 3
@@ -67,17 +48,5 @@ meas ac cf_ugf WHEN tmag=0 CROSS=1
 meas ac cf_ph FIND tph AT=cf_ugf
 let pm_deg = 180 + cf_ph
 print pm_deg
-alter @Vx[acmag] = 1
-ac dec 50 1k 100meg
-alter @Vx[acmag] = 0
-alter @Ix[acmag] = 1
-ac dec 50 1k 100meg
-let t = -1/(1 - 1/(2*(ac4.i(Vx)*v(XP4) - ac4.v(XP4)*i(Vx)) - ac4.v(XP4) - i(Vx)))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac x_ugf WHEN tmag=0 CROSS=LAST
-meas ac x_ph FIND tph AT=x_ugf
-let x_loop_pm_deg = 180 + x_ph
-print x_loop_pm_deg
 .endc
 .end

@@ -22,10 +22,12 @@ Rg X REF 1e12
 CL OUT 0 10p
 RL OUT REF 100k
 
-* the copy from parts, with the X-loop probe between X and MP4's gate
+* the copy from parts, with the X-loop probe between X and MP4's gate; it has its own IN1 and
+* supply, so that one AC run carries an excitation of the block and one of the copy
 Vddp VDDP 0 {vdd}
+Vin1p IN1P 0 {vref}
 Xpb VDDP 0 NBP PBP PD OFFP cfdda_bias
-Xpf VDDP 0 IN1 IN2 IN3 XP4 XP ZP NBP PBP PD PTP CPTP cfdda_fe
+Xpf VDDP 0 IN1P IN2 IN3 XP4 XP ZP NBP PBP PD PTP CPTP cfdda_fe
 Xpo VDDP 0 ZP OUTP OUTP NBP PBP T2 T1 T0 OFFP cfdda_buf
 Vx XP XP4 dc 0 ac 0
 Ix 0 XP4 dc 0 ac 0
@@ -41,8 +43,8 @@ RLP OUTP REF 100k
 * block gets none.
 .nodeset v(OUTP)={vref} v(ZP)={vref}
 
+
 .control
-op
 foreach gain 1 2 4 8
   if $gain = 1
     let rg = 1e12
@@ -51,9 +53,14 @@ foreach gain 1 2 4 8
   end
   alter Rg = $&rg
   alter Rgp = $&rg
-  * closed loop from IN1
+
+  * the block from IN1, and the copy's X loop by voltage
   alter @Vin1[acmag] = 1
+  alter @Vx[acmag] = 1
   ac dec 50 1k 100meg
+  set by_v = $curplot
+  alter @Vin1[acmag] = 0
+  alter @Vx[acmag] = 0
   let g = db(v(OUT))
   meas ac g0 FIND g AT=1k
   let gain = 10^(g0/20)
@@ -68,16 +75,22 @@ foreach gain 1 2 4 8
   if $gain = 4
     set bw4 = "$&bw"
   end
-  alter @Vin1[acmag] = 0
-  * current-feedback loop: Tian probe between OUT and Rf
+
+  * the block's current-feedback loop by voltage, and the copy's X loop by current
   alter @Vc[acmag] = 1
+  alter @Ix[acmag] = 1
   ac dec 50 1k 100meg
-  set first = $curplot
+  set by_i = $curplot
   alter @Vc[acmag] = 0
+  alter @Ix[acmag] = 0
+
+  * the block's current-feedback loop by current
   alter @Ic[acmag] = 1
   ac dec 50 1k 100meg
   alter @Ic[acmag] = 0
-  let t = -1/(1 - 1/(2*({$first}.i(Vc)*v(NRF) - {$first}.v(NRF)*i(Vc)) - {$first}.v(NRF) - i(Vc)))
+
+  * current-feedback loop: Tian probe between OUT and Rf
+  let t = -1/(1 - 1/(2*({$by_i}.i(Vc)*v(NRF) - {$by_i}.v(NRF)*i(Vc)) - {$by_i}.v(NRF) - i(Vc)))
   let tmag = db(t)
   let tph = 180/pi*cph(t)
   meas ac cf_ugf WHEN tmag=0 CROSS=1
@@ -89,15 +102,9 @@ foreach gain 1 2 4 8
     let pm_deg = 180 + cf_ph
     print pm_deg
   end
+
   * X loop of the copy: Tian probe at MP4's gate
-  alter @Vx[acmag] = 1
-  ac dec 50 1k 100meg
-  set first = $curplot
-  alter @Vx[acmag] = 0
-  alter @Ix[acmag] = 1
-  ac dec 50 1k 100meg
-  alter @Ix[acmag] = 0
-  let t = -1/(1 - 1/(2*({$first}.i(Vx)*v(XP4) - {$first}.v(XP4)*i(Vx)) - {$first}.v(XP4) - i(Vx)))
+  let t = -1/(1 - 1/(2*({$by_v}.i(Vx)*{$by_i}.v(XP4) - {$by_v}.v(XP4)*{$by_i}.i(Vx)) - {$by_v}.v(XP4) - {$by_i}.i(Vx)))
   let tmag = db(t)
   let tph = 180/pi*cph(t)
   meas ac x_ugf WHEN tmag=0 CROSS=LAST

@@ -41,13 +41,33 @@ Vreq1 REQ1_A 0 0
 Vreq0 REQ0_A 0 0
 .include $ROOT/benches/cfdda/controller.inc
 
+* 1 for the full form, which runs every wake run whatever the first one gives
+.csparam full_form = {full_form}
+
 .control
+* In the short form a block that does not wake in the first run reads 10000 and -10000 without
+* the rest of the transient, which under the fault reference_stuck was four fifths of each run.
+stop when time > 450u
 tran 2u 2950u
 
 * supply current in power-down, VDD settled
 meas tran ipd AVG i(Vdd) FROM=10u TO=19u
 let ipd_na = -ipd*1e9
 print ipd_na
+
+* OUT more than 1 % off 0.7 V at the end of run a, which the run's own end check fails too
+meas tran out_a FIND v(OUT) AT=449u
+let dead = abs(out_a - 0.7) gt 0.007
+if dead and not full_form
+  let wake_a_us = 10000
+  let margin_a_us = -10000
+  let wake_us = 10000
+  let ready_margin_us = -10000
+  print wake_a_us margin_a_us wake_us ready_margin_us
+  quit
+end
+delete all
+resume
 
 * ready as a 0/1 level
 let rdy = v(READY_D)

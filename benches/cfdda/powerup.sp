@@ -4,14 +4,18 @@
 * IN1 at 1.1 V, load 10 pF || 100 kOhm to VREF, code 4. VDD rises from 0 V over 10 ms from
 * 100 us on, and en rises 3 ms into the ramp. The first 50 mV take 15 us, the 1 ms ramp's slope:
 * at 85 C ngspice needed about 26 iterations a step for the block's first 40 mV of a 10 ms ramp,
-* 100 s of a run, and nothing in the block works below 50 mV.
+* 100 s of a run, and nothing in the block works below 50 mV. The largest time step is 5 us, so
+* that OUT's settling on the ramp is timed to about 1 us.
 *   ready_margin_us  time from OUT settled within 1 % of 2.5 V to ready rising; a run in which
 *                    ready does not rise, or whose OUT ends more than 1 % off, reads -10000
 *   ok_trip_v        VDD where OK rises for the last time; 99 if it never rises
 .param vref=0.9
 .param g8=2857.142857
 
-Vdd VDD 0 pwl(0 0 100u 0 115u 0.05 10100u {vdd} 10500u {vdd})
+* The short form starts at 50 mV, where the full form's ramp is at 115 us: at ff_85_3v6 the
+* full form's first 10 mV took about 2,400 time steps and most of the run's Newton iterations.
+.param vstart = {full_form ? 0 : 0.05}
+Vdd VDD 0 pwl(0 {vstart} 100u {vstart} 115u 0.05 10100u {vdd} 10500u {vdd})
 Vin1 IN1 0 1.1
 Vin2 IN2 0 {vref}
 Vin3 IN3 0 {vref}
@@ -31,7 +35,7 @@ Vreq0 REQ0_A 0 0
 .include $ROOT/benches/cfdda/controller.inc
 
 .control
-tran 10u 10520u
+tran 10u 10520u 0 5u
 
 let rdy = v(READY_D)
 let oklv = v(OK)/max(v(VDD), 0.1)

@@ -1,7 +1,8 @@
 * CFDDA step and ramp: follower set-up (Rf = 20 kOhm from OUT to X, 10 pF || 100 kOhm to
 * VREF = 0.9 V), code 4. Hand-written.
-* A step of IN1 from 0.8 V to 1.0 V and back: slew_rise_vus and slew_fall_vus (OUT from 10 % to
-* 90 % of the step), settle_rise_us and settle_fall_us (to within 1 %, 2 mV). The hand value of
+* A step of IN1 from 0.8 V to 1.0 V and back, each level held 60 us in the full form and 20 us
+* in the short form that sign-off runs: slew_rise_vus and slew_fall_vus (OUT from 10 % to 90 %
+* of the step), settle_rise_us and settle_fall_us (to within 1 %, 2 mV). The hand value of
 * the large-step rising slew is (I(MP13) + I_extra)/Cz, with I(MP13) = I0 and the branch's
 * largest extra current I0/4 (once its I0/4 reference), I0/4 read from that reference
 * at rest and Cz from a kit MIM of Cz's size beside the block: slew_ratio is the measured rising
@@ -16,7 +17,16 @@ Vdd VDD 0 {vdd}
 Vpd PD 0 0
 Vrate RATE 0 0
 Vfall FALL 0 0
-B1 IN1 0 V = {vref} - v(SPAN)/2 + min(max(time - 5u, 0)*v(RATE), v(SPAN)) - min(max(time - 65u, 0)*v(FALL), v(SPAN))
+* the step's hold at each level, and the largest time step of the transients
+.param hold = {full_form ? 60u : 20u}
+.csparam t_fall = {5u + hold}
+.csparam t_rise_end = {4u + hold}
+.csparam t_end = {5u + 2*hold}
+.csparam tmax = {full_form ? 20n : 50n}
+* the ramps at 0.4 and 1 times the threshold, where the branch idles
+.csparam tmax_idle = {full_form ? 20n : 100n}
+.csparam full_form = {full_form}
+B1 IN1 0 V = {vref} - v(SPAN)/2 + min(max(time - 5u, 0)*v(RATE), v(SPAN)) - min(max(time - 5u - hold, 0)*v(FALL), v(SPAN))
 Vspan SPAN 0 0.2
 Vin2 IN2 0 {vref}
 Vin3 IN3 0 {vref}
@@ -34,29 +44,29 @@ XCT CT 0 sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 .save all @m.xdut.xfe.xmpz.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control
-* plots: op1, ac1, tran1 the step, then one a ramp
-op
-let i0q = abs(@m.xdut.xfe.xm9r4.msky130_fd_pr__pfet_g5v0d10v5[id])
+* plots: ac1, tran1 the step, then one a ramp; the branch's reference is read at the AC
+* run's operating point
 ac lin 1 1meg 1meg
+let i0q = abs(@m.xdut.xfe.xm9r4.msky130_fd_pr__pfet_g5v0d10v5[id])
 let cz = mag(i(Vct))/(2*pi*1e6)
 let cz_pf = cz*1e12
 print cz_pf
-let i0_ua = 4*op1.i0q*1e6
+let i0_ua = 4*ac1.i0q*1e6
 print i0_ua
-let hand_vus = 5*op1.i0q/cz/1e6
+let hand_vus = 5*ac1.i0q/cz/1e6
 print hand_vus
-let thr = 4*op1.i0q/(2*cz)
+let thr = 4*ac1.i0q/(2*cz)
 let thr_vus = thr/1e6
 print thr_vus
 * the step
 alter Vrate dc = 2e7
 alter Vfall dc = 2e7
-tran 20n 125u
+tran $&tmax $&t_end
 let e = abs(v(OUT) - v(OUT)[0] - 0.2)
 meas tran t10r WHEN v(OUT)=0.82 RISE=1
 meas tran t90r WHEN v(OUT)=0.98 RISE=1
-meas tran t90f WHEN v(OUT)=0.98 FALL=1 FROM=65u
-meas tran t10f WHEN v(OUT)=0.82 FALL=1 FROM=65u
+meas tran t90f WHEN v(OUT)=0.98 FALL=1 FROM=$&t_fall
+meas tran t10f WHEN v(OUT)=0.82 FALL=1 FROM=$&t_fall
 let slew_rise_vus = 0.16/(t90r - t10r)/1e6
 let slew_fall_vus = 0.16/(t10f - t90f)/1e6
 print slew_rise_vus slew_fall_vus
@@ -65,10 +75,10 @@ let fall_over_rise = slew_fall_vus/slew_rise_vus
 print slew_ratio fall_over_rise
 let er = abs(v(OUT) - 1.0)
 let ef = abs(v(OUT) - 0.8)
-meas tran tsr WHEN er=2m CROSS=LAST FROM=5u TO=64u
-meas tran tsf WHEN ef=2m CROSS=LAST FROM=65u TO=125u
+meas tran tsr WHEN er=2m CROSS=LAST FROM=5u TO=$&t_rise_end
+meas tran tsf WHEN ef=2m CROSS=LAST FROM=$&t_fall TO=$&t_end
 let settle_rise_us = (tsr - 5u)*1e6
-let settle_fall_us = (tsf - 65u)*1e6
+let settle_fall_us = (tsf - t_fall)*1e6
 print settle_rise_us settle_fall_us
 alter Vfall dc = 0
 * the ramps span 400 mV, 0.7 V to 1.1 V
@@ -77,8 +87,10 @@ alter Vspan dc = 0.4
 foreach f 0.4 1 2 3
   let r = $f*ac1.thr
   alter Vrate dc = $&r
-  let tstop = 15u + 0.4/r
-  tran 20n $&tstop
+  * the full form runs 10 us past the ramp's end, the short form 1 us past the window
+  let tstop = full_form ? 15u + 0.4/r : 6u + 0.95*0.4/r
+  let ramp_tmax = $f lt 1.5 ? tmax_idle : tmax
+  tran $&ramp_tmax $&tstop
   let ta = 5u + 0.5*0.4/($f*ac1.thr)
   let tb = 5u + 0.95*0.4/($f*ac1.thr)
   let e = v(OUT) - v(IN1)

@@ -25,24 +25,32 @@ Rf NRF X 20k
 CL OUT 0 10p
 RL OUT REF 100k
 
+* the supply, for the trim bits
+.csparam vdd_v = {vdd}
+
 .control
+* every AC run keeps its operating point as a plot of its own, op1 to op16
+option keepopinfo
 foreach code 0 1 2 3 4 5 6 7
   let cn = $code
   let b2 = floor(cn/4)
   let b1 = floor((cn - 4*b2)/2)
   let b0 = cn - 4*b2 - 2*b1
-  * op1 is the first code's operating point, at code 0; every bit set high is at its VDD
-  if $code = 0
-    op
-  end
-  let v2 = b2*op1.v(VDD)
-  let v1 = b1*op1.v(VDD)
-  let v0 = b0*op1.v(VDD)
+  * every bit set high is at VDD
+  let v2 = b2*vdd_v
+  let v1 = b1*vdd_v
+  let v0 = b0*vdd_v
   alter Vt2 dc = $&v2
   alter Vt1 dc = $&v1
   alter Vt0 dc = $&v0
-  op
-  let iq_ua = -i(Vdd)*1e6
+  alter @Vc[acmag] = 1
+  alter @Ic[acmag] = 0
+  ac dec 50 1k 100meg
+  set first = $curplot
+  * the operating point of that AC run; the device currents read the same one
+  let op_number = 2*cn + 1
+  set op_plot = op$&op_number
+  let iq_ua = -{$op_plot}.i(Vdd)*1e6
   let ip = abs(@m.xdut.xbuf.xmp26.msky130_fd_pr__pfet_g5v0d10v5[id])
   let in = abs(@m.xdut.xbuf.xmn27.msky130_fd_pr__nfet_g5v0d10v5[id])
   let isb_ua = 1.0 + 0.25*cn
@@ -54,10 +62,6 @@ foreach code 0 1 2 3 4 5 6 7
   let isb_own_ua = (isp + isn)*1e6
   let own_error_pct = 100*(iout_ua/isb_own_ua - 1)
   print iq_ua iout_ua isb_error_pct isb_own_ua own_error_pct
-  alter @Vc[acmag] = 1
-  alter @Ic[acmag] = 0
-  ac dec 50 1k 100meg
-  set first = $curplot
   alter @Vc[acmag] = 0
   alter @Ic[acmag] = 1
   ac dec 50 1k 100meg

@@ -1,0 +1,2 @@
+* full form of the CFDDA benches (make benches-full)
+.param full_form=1

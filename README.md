@@ -87,9 +87,14 @@ OPEN, with every row, cell and fault of its specification that is not built or n
 signoff/pending. The CFDDA's hand-over views (symbol, LEF,
 Verilog-A model and its comparison with the transistor netlist, datasheet), its corner-crossing
 study and the next release's three blocks have rows there too, under the project's own keys
-that the file's header explains. No check of signoff can hold them, so they are 'tool:' rows,
-and tests/test_pending.py fails while one is missing and its view or block does not exist, or
-while one is listed and it does.
+that the file's header explains. The lock's pending list holds those keys, and since no check of
+signoff/cfdda.toml judges them, tests/test_pending.py fails while one is missing and its view or
+block does not exist, or while one is listed and it does.
+The sign-off runs the block's benches in their short form: shorter holds and coarser time steps
+where the figures do not move. `make benches-full BENCH=step CORNER=tt_27_3v3` runs a bench in
+its full form, and `make forms` holds each short form to its full form at tt_27_3v3 and at the
+corners where its rows are worst in the last sign-off run, both outside CI (doc/cfdda.rst,
+section Sign-off time).
 `make mc500` runs the offset bench under 500 mismatch samples at tt_27_3v3 and ss_m40_3v0,
 outside CI, `python design/cfdda/swing_study.py` the swing bench's sensitivity to MN6 and
 gmin, and `make bias-study` the bias reference alone at 17 corners (start-up, power-down, VDD
