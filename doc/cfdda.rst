@@ -2487,9 +2487,9 @@ Sign-off time
 -------------
 
 The block's sign-off must end within 15 minutes on two cores (the architecture plan, section
-Build and CI; design review R41), and in the CI run of commit ebe5c96 it took 1783 s. What a
-run of a bench costs was measured with ngspice's ``rusage`` on single runs at tt_27_3v3, one
-thread, with signoff's own .spiceinit (2026-12-26):
+Build and CI; design review R41), and on a fresh clone of commit ebe5c96 pinned to two cores
+it took 1783 s. What a run of a bench costs was measured with ngspice's ``rusage`` on single
+runs at tt_27_3v3, one thread, with signoff's own .spiceinit (2026-12-26):
 
 - Expanding the netlist takes about 0.5 s a run, most of it in the kit's transistor
   subcircuits, and 0.8 s for a bench that carries the block and its copy from parts.
@@ -2807,3 +2807,9 @@ rebuilt, 17 trim_step runs), rf_shorted 54 s, isb_source_widened 27 s, reference
 (17 powerdown runs, which now stop after the first wake run) and the three layout faults 5 s
 each. The sign-off of commit ebe5c96 had taken 1783 s on a fresh clone pinned to two cores
 (spec 1474 s, faults 309 s).
+
+``.ci/run`` on a fresh clone of commit cb6c81a, pinned to two cores with an empty HOME
+(2026-12-26), was green in 1388 s: make 15 s, pytest 66 s, check-layout 4 s, the sizing script
+172 s, the library's sign-off 252 s and the block's 879 s (spec 722 s, faults 157 s). Every bench
+ran about a tenth slower there than in the run above, on the same decks, so the block's sign-off
+is best taken as 810 to 880 s on this machine.

@@ -9,9 +9,10 @@ import subprocess
 import sys
 import tomllib
 
+from mcstats import NUMBER
+
 CONFIG = "signoff/cfdda.toml"
 NOMINAL = "tt_27_3v3"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # the benches whose decks take full_form, which the run command runs in both forms
 SHORT_FORMS = ["difference", "step", "powerup", "trim_step"]
