@@ -72,7 +72,7 @@ mc500: $(VENV)/ready
 	done
 
 # a bench in its full form, outside CI: finer time steps and longer holds than the short form
-# that sign-off runs (doc/cfdda.rst, section Short forms), for example
+# that sign-off runs (doc/cfdda.rst, section Sign-off time), for example
 # make benches-full BENCH=step CORNER=tt_27_3v3
 BENCH ?= step
 SAMPLES ?= 0

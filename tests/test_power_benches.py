@@ -237,7 +237,7 @@ def test_a_wake_run_ending_off_reads_minus_10000_margin(bench_run):
 
 def test_the_short_form_stops_after_a_first_run_ending_off(bench_run):
     required = ["ipd_na", "wake_a_us", "margin_a_us", "wake_us", "ready_margin_us"]
-    figures, out = bench_run("powerdown", "short", required, vos=7.5e-3)
+    figures, _ = bench_run("powerdown", "short", required, vos=7.5e-3)
     full, _ = bench_run("powerdown", "full", vos=7.5e-3)
     for name in required:
         assert figures[name] == full[name], name
