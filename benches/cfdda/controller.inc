@@ -4,9 +4,9 @@
 * Verilator starts every flop at 0 until the reset edge at 50 ns, so HOLD keeps PD high over the
 * first microsecond as well.
 * The clock is digital, from d_osc, and rises at 15.63207 us + k x 31.25 us. An analog pulse
-* through a bridge cost each edge about 30 time steps, most of a run, for its two breakpoints
-* 10 ns apart. init_phase places the rising edge where the bridged pulse put it, between the
-* trim_step bench's skewed request bits.
+* through a bridge cost each edge about 17 time steps for its two breakpoints 10 ns apart.
+* init_phase places the rising edge where the bridged pulse put it, between the trim_step
+* bench's skewed request bits.
 Vclkc CLKC 0 0
 aclk CLKC d_clk clock
 .model clock d_osc(cntl_array=[0 1] freq_array=[32000 32000] duty_cycle=0.5 init_phase=-0.08145)

@@ -43,7 +43,6 @@ RLP OUTP REF 100k
 * block gets none.
 .nodeset v(OUTP)={vref} v(ZP)={vref}
 
-
 .control
 foreach gain 1 2 4 8
   if $gain = 1

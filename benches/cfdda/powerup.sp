@@ -4,8 +4,8 @@
 * IN1 at 1.1 V, load 10 pF || 100 kOhm to VREF, code 4. VDD rises from 0 V over 10 ms from
 * 100 us on, and en rises 3 ms into the ramp. The first 50 mV take 15 us, the 1 ms ramp's slope:
 * at 85 C ngspice needed about 26 iterations a step for the block's first 40 mV of a 10 ms ramp,
-* 100 s of a run, and nothing in the block works below 50 mV. The largest time step is 5 us, so
-* that OUT's settling on the ramp is timed to about 1 us.
+* 100 s of a run, and nothing in the block works below 50 mV. The largest time step is 5 us: at
+* 10 us the stand-in test read the ready margin 3.7 us off its hand value, past its 2 us.
 *   ready_margin_us  time from OUT settled within 1 % of 2.5 V to ready rising; a run in which
 *                    ready does not rise, or whose OUT ends more than 1 % off, reads -10000
 *   ok_trip_v        VDD where OK rises for the last time; 99 if it never rises

@@ -62,7 +62,7 @@ let k_end = kb + 12
 let prev = -1
 let step_max = 0
 while k lt k_end
-  let at = 15.625e-6 + k*31.25e-6 + 2e-6
+  let at = ea + (k - ka)*31.25u + 2u
   meas tran code_k FIND code AT=$&at
   if prev ge 0
     let step_max = max(step_max, abs(code_k - prev))
