@@ -364,9 +364,8 @@ prototype on the landed schematic with an extracted quad. Their state in the pro
        development bench: 81.0 us with the old slew branch and 93.8 us with the gain of one,
        which now meets falling_edge_faster (106.8 us with the old reference).
      - The extracted netlist; the powerdown bench now times the wake-up through the
-       controller (88.9 us at worst, R16). The simulations carry no temperature coefficient for
-       xhigh_po, although the kit's model file gives one (doc/cfdda.rst, section Bias
-       reference), and the OK detector's VX leans on that resistor too.
+       controller (87.0 us at worst, R16). RB, RC and the OK detector's resistor are
+       res_high_po now, whose temperature coefficient ngspice applies (R37).
 
 Cases from the review of step 4's resistors, headroom and CI budget
 -------------------------------------------------------------------
@@ -381,22 +380,35 @@ The plan's review of its step 4 sections lists R37 to R41. Their state in the pr
      - What holds it now
      - Still open
    * - R37
-     - Nothing yet.
-     - The tempco bench runs the step bench's three rows at 17 corners with the kit's xhigh_po
-       coefficient restored, and the reference keeps the falling edge faster at the top of I0.
+     - The tempco bench (benches/cfdda/tempco.py) runs the figures that the xhigh_po coefficient
+       moves at 17 corners, the step bench's three rows among them, and its rows hold them to
+       the sign-off limits. With the coefficient, the reference of commit fe963b2 read 30.60
+       and 33.35 uA at codes 4 and 7, a 105.1 us wake-up and falling_edge_faster 0.950. RB, RC
+       and the OK detector's RX are now res_high_po, so the block holds no xhigh_po and reads the
+       same both ways: falling_edge_faster 1.137, 25.86 and 28.16 uA at ff_85_3v6_rclow, an
+       86.95 us wake-up, 52.55 degrees at gain 8 and 50.67 on the X loop (doc/cfdda.rst,
+       section Resistor temperature coefficients; ``signoff run`` of the change's working
+       tree, 2026-12-26).
+     - The extracted netlist.
    * - R38
-     - Nothing yet.
-     - The working minimum at most 2.85 V on the larger of its sign-off and tempco figures, and
-       the tempco bench's working minimum, tail loss and trip figures.
+     - The tempco bench prints the working minimum, the tail loss and the trip figures, and its
+       rows judge the tail loss at 17 corners. With no xhigh_po left, the working minimum is the
+       same both ways, 2.822 to 3.034 V (``make sizing``, 2026-12-26).
+     - The working minimum at most 2.85 V; tempco_tail_loss is missed (1.79 % at
+       ss_m40_3v0_rclow) and pending.
    * - R39
-     - Nothing yet.
-     - The spread of OK's falling trip less the working minimum, with the hysteresis, inside the
-       window both ways; the sizing script prints it.
+     - The sizing script prints OK's trip points against the working minimum at 17 corners,
+       the same both ways now. The fall less the working minimum spans 146 mV (-178 to -32 mV)
+       with 11 to 14 mV of hysteresis, against 235 mV before.
+     - The spread and the hysteresis inside the window; ok_trip_over_working_min and its
+       tempco row are missed at all 11 corners and pending.
    * - R40
-     - Nothing yet.
-     - The tempco bench names the parts as its cells or leaves the X-loop figure to a bench on
-       the parts, and counts its renames of both xhigh_po names, with a test that includes the
-       generic one.
+     - The swap renames and counts both kit names, fails on any xhigh_po instance left, and
+       tests/test_tempco.py plants a patch that stops renaming the generic name, which must
+       fail on a netlist with one generic segment.
+     - The bench reads cfdda's netlist alone, which holds the parts that the gain deck's X loop
+       needs only on the schematic; once the block is extracted the X-loop figure moves to a
+       bench on the parts.
    * - R41
      - Sign-off runs the block's benches in short forms, and design/cfdda/forms.py holds each
        short form to its full form at tt_27_3v3 and at the corners where its rows are worst
@@ -410,7 +422,8 @@ The plan's review of its step 4 sections lists R37 to R41. Their state in the pr
 Findings of step 4
 ------------------
 
-Building the controller, the OK detector and the power-down benches found three more cases.
+Building the controller, the OK detector and the power-down benches found three more cases,
+and the tempco bench a fourth.
 
 .. list-table::
    :header-rows: 1
@@ -446,4 +459,14 @@ Building the controller, the OK detector and the power-down benches found three 
        caught at all 17 corners instead of 16, by a first check that reads 1000 for a loop
        that rings.
      - Covered (doc/cfdda.rst, section Models).
+   * - A reference of res_high_po with the detector's VX left on xhigh_po passed every row
+       but ready_after_slow_ramp, -84.7 us at ff_85_3v6_rclow: OK rose at 2.685 V instead of
+       2.767 V, before OUT had settled.
+     - VX was I0/10 into xhigh_po, which had cancelled RB's and RC's resistance while they
+       were xhigh_po too. With them on res_high_po, whose resistance rises 6 % from -40 C to
+       85 C, VX fell with I0 at the hot corners. VX is now ten of the same pfets into 39
+       res_high_po segments, which brings it back at the hot corners (1.181 V at
+       ff_85_3v6_rclow) for about 0.5 uA more supply current.
+     - Covered on the schematic: ready_after_slow_ramp 194.9 us at worst (doc/cfdda.rst,
+       section Resistor temperature coefficients).
 

@@ -38,6 +38,45 @@ def test_the_hand_slope_of_i0_over_temperature_matches_ngspice_at_tt():
     assert 1.05 < s < 1.3
 
 
+@pytest.mark.parametrize("name, ohms", [("tt_m40_3v0", 303.1e3), ("tt_85_3v0", 222.9e3)])
+def test_the_hand_card_factor_gives_the_restored_segment(name, ohms):
+    """the card by hand: one 82 um xhigh_po segment at tt, 258.7 kOhm flat"""
+    assert sizing.xhigh_factor(corner(name)) * 258.7e3 == pytest.approx(ohms, rel=0.005)
+
+
+def test_the_card_factor_follows_the_resistor_corner_and_is_one_at_25_c():
+    c = corner("ss_m40_3v0_rchigh")
+    # rs = 2300 at the high corner: tc1 = -1.47e-3 - 5e-7 * 2300
+    assert sizing.xhigh_factor(c) == pytest.approx(1 + 2.62e-3 * 65 + 2.7e-6 * 65 ** 2)
+    assert sizing.xhigh_factor(dict(c, temp=25)) == 1.0
+
+
+def test_only_an_xhigh_po_resistor_takes_the_card_factor():
+    c = corner("tt_85_3v0")
+    assert sizing.restored(c, {"model": "sky130_fd_pr__res_xhigh_po_0p69"}, 1.0) < 0.87
+    assert sizing.restored(c, {"model": "sky130_fd_pr__res_high_po_0p69"}, 1.0) == 1.0
+
+
+def test_the_hand_i0_with_the_coefficient_matches_the_tempco_swap_on_an_xhigh_po_reference(tmp_path):
+    """hand against a second simulation where the coefficient moves I0: the reference of
+    tests/cases/bias_xhigh_po.spice, whose RB and RC are xhigh_po"""
+    c = corner("tt_85_3v0")
+    sizes = sizing.load_sizes()
+    sizes["bias"]["rb"] = {"model": "sky130_fd_pr__res_xhigh_po_0p69", "w": 0.69, "l": 82.0,
+                           "segments": 1}
+    sizes["bias"]["rc"] = dict(sizes["bias"]["rb"], segments=17)
+    _, _, p = sizing.hand_i0(c, sizes)
+    old = sizing.NETLIST
+    sizing.NETLIST = os.path.join(CASES, "bias_xhigh_po.spice")
+    try:
+        flat, sim = sizing.ngspice_i0(c), sizing.ngspice_i0(c, coefficient=True)
+    finally:
+        sizing.NETLIST = old
+    assert not sizing.i0_past_tolerance(p["i0_coefficient"], sim), (p["i0_coefficient"], sim)
+    # the coefficient raises the hot current by about a sixth, which the check must see
+    assert sim / flat > 1.12
+
+
 @pytest.mark.parametrize("hand, sim, past", [
     (1.0999, 1.0, False), (1.1001, 1.0, True), (0.9001, 1.0, False), (0.8999, 1.0, True),
     (2.0, 1.0, True), (0.5, 1.0, True), (-1.0, 1.0, True), (float("nan"), 1.0, True),
@@ -196,6 +235,11 @@ def test_the_netlist_carries_the_bias_reference_s_sizes():
         found = [l for l in lines if re.fullmatch(rf"{name}\d+", l[0])]
         assert len(found) == res["segments"], name
         assert all(l[4] == res["model"] and size(l, "l") == res["l"] for l in found), name
+    rx = sizing.load_sizes()["ok"]["rx"]
+    found = [l for l in instances(open(sizing.NETLIST).read(), "cfdda_ok")
+             if re.fullmatch(r"XOR\d+", l[0])]
+    assert len(found) == rx["segments"]
+    assert all(l[4] == rx["model"] and size(l, "l") == rx["l"] for l in found)
     [mct1] = [l for l in lines if l[0] == "XMCT1"]
     assert (size(mct1, "w"), size(mct1, "l")) == (bias["sense"]["w"], bias["sense"]["l"])
     assert mct1[5].endswith(bias["sense"]["type"] + "_g5v0d10v5")
@@ -262,8 +306,8 @@ def test_supply_budget_counts_the_trim_code_and_the_widened_source():
     i0 = 0.5e-6
     clean = sizing.supply_hand(sizes, i0)
     # code 4: I_SB = 4 I0 = 2 uA; the stacks draw I_SB and the output pair I_SB; the reference
-    # 2.5 I0 (its two branches and the CTAT branch's sense device, I0/2)
-    assert clean == pytest.approx(36.75 * i0)
+    # 2.5 I0 (its two branches and the CTAT branch's sense device, I0/2); OK's detector 1.2 I0
+    assert clean == pytest.approx(37.95 * i0)
     assert sizing.supply_hand(sizes, i0, code=7) - clean == pytest.approx(2 * 1.5 * i0)
     assert sizing.supply_hand(sizes, i0, widen=4) - clean == pytest.approx(3 * 2 * 4 * i0)
 

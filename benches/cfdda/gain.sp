@@ -2,7 +2,8 @@
 * Hand-written, on the follower bench's block and its copy from parts for the X loop, with one
 * loop over the gains. Prints, at each gain, the gain at 1 kHz and bw_khz; pm_deg (the
 * current-feedback loop) at gains 2, 4 and 8, and pm at gain 1; x_loop_pm_deg at gains 1 and 8,
-* and xpm at 2 and 4; and bw_ratio, gain 4's bandwidth over gain 1's.
+* and xpm at 2 and 4; and bw_ratio, gain 4's bandwidth over gain 1's. Under the tempco bench
+* (variable tempco_subset) it runs gains 1 and 8 alone, and prints no bw_ratio.
 .param vref=0.9
 Vdd VDD 0 {vdd}
 Vpd PD 0 0
@@ -45,6 +46,11 @@ RLP OUTP REF 100k
 
 .control
 foreach gain 1 2 4 8
+  if $?tempco_subset
+    if $gain = 2 | $gain = 4
+      continue
+    end
+  end
   if $gain = 1
     let rg = 1e12
   else
@@ -116,7 +122,9 @@ foreach gain 1 2 4 8
     print xpm
   end
 end
-let bw_ratio = $bw4/$bw1
-print bw_ratio
+if $?tempco_subset = 0
+  let bw_ratio = $bw4/$bw1
+  print bw_ratio
+end
 .endc
 .end

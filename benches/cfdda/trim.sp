@@ -6,7 +6,8 @@
 * the currents of the two class-AB stacks' diodes MSP1 and MSN1 added, and the output pair's
 * current against it) and pm_deg (the current-feedback loop, broken between OUT and Rf with a
 * Tian probe, as in the follower bench). The currents are read by device name, so the bench
-* needs the schematic's names.
+* needs the schematic's names. Under the tempco bench (variable tempco_subset) it runs codes 4
+* and 7 alone.
 .param vref=0.9
 Vdd VDD 0 {vdd}
 Vpd PD 0 0
@@ -31,7 +32,13 @@ RL OUT REF 100k
 .control
 * every AC run keeps its operating point as a plot of its own, op1 to op16
 option keepopinfo
+let acruns = 0
 foreach code 0 1 2 3 4 5 6 7
+  if $?tempco_subset
+    if $code < 4 | $code = 5 | $code = 6
+      continue
+    end
+  end
   let cn = $code
   let b2 = floor(cn/4)
   let b1 = floor((cn - 4*b2)/2)
@@ -47,9 +54,9 @@ foreach code 0 1 2 3 4 5 6 7
   alter @Ic[acmag] = 0
   ac dec 50 1k 100meg
   set first = $curplot
+  let acruns = acruns + 1
   * the operating point of that AC run; the device currents read the same one
-  let op_number = 2*cn + 1
-  set op_plot = op$&op_number
+  set op_plot = op$&acruns
   let iq_ua = -{$op_plot}.i(Vdd)*1e6
   let ip = abs(@m.xdut.xbuf.xmp26.msky130_fd_pr__pfet_g5v0d10v5[id])
   let in = abs(@m.xdut.xbuf.xmn27.msky130_fd_pr__nfet_g5v0d10v5[id])
@@ -65,6 +72,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter @Vc[acmag] = 0
   alter @Ic[acmag] = 1
   ac dec 50 1k 100meg
+  let acruns = acruns + 1
   alter @Ic[acmag] = 0
   let t = -1/(1 - 1/(2*({$first}.i(Vc)*v(NRF) - {$first}.v(NRF)*i(Vc)) - {$first}.v(NRF) - i(Vc)))
   let tmag = db(t)

@@ -16,7 +16,10 @@ The hand I0 solves the beta multiplier with its CTAT branch (MCT1's gate-source 
 RC, returned into PB), and counts the body effect of the degenerated device and the
 channel-length modulation of the p-mirror and of the n-unit copy that reads it. It is judged
 against ngspice at every corner within 10 %, and its temperature slope (I0 at 85 C over I0 at
--40 C, for each pair of corners that differ only in temperature) within 5 %. A device whose square-law gm differs
+-40 C, for each pair of corners that differ only in temperature) within 5 %. I0 is also given
+with the xhigh_po card's temperature coefficient, which ngspice does not apply to that model's
+body: by hand, and from ngspice with the tempco bench's swap (benches/cfdda/tempco.py), judged
+within 10 % too. A device whose square-law gm differs
 from its EKV gm by more than 25 % is marked "square law off" with its inversion coefficient.
 The script exits non-zero when a figure is past its tolerance, and fails loudly on a missing
 model file, an ngspice error, an unparsed line or a garbled sizes file. Each corner's work runs
@@ -84,6 +87,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 SIZES = os.path.join(ROOT, "design", "cfdda", "sizes.toml")
 LIMITS = os.path.join(ROOT, "signoff", "cfdda.limits.toml")
 NETLIST = os.path.join(ROOT, "design", "cfdda", "cfdda.spice")
+sys.path.insert(0, os.path.join(ROOT, "benches", "cfdda"))
+import tempco  # noqa: E402
 K_B, Q = 1.380649e-23, 1.602176634e-19
 COMPARE_CORNERS = ["tt_27_3v3", "ss_m40_3v0", "ff_85_3v6"]
 TOL = {"id": 0.15, "vgs": 0.060, "gm": 0.25}
@@ -116,15 +121,15 @@ def load_sizes(path=SIZES):
         for key in ("i0_ua", "vref", "rf_kohm", "k"):
             float(design[key])
         for key in ("bias", "front_end", "buffer_tails", "buffer_biases", "buffer_floating",
-                    "output_per_isb"):
+                    "output_per_isb", "ok"):
             float(data["supply"][key])
         bias = data["bias"]
         float(bias["k_ratio"])
         for key in ("type", "w", "l"):
             bias["unit"][key]
-        for res in ("rb", "rc"):
+        for res in (bias["rb"], bias["rc"], data["ok"]["rx"]):
             for key in ("model", "w", "l", "segments"):
-                bias[res][key]
+                res[key]
         for key in ("type", "w", "l"):
             bias["sense"][key]
         if not isinstance(bias["ib_series"], int) or isinstance(bias["ib_series"], bool) \
@@ -386,6 +391,26 @@ def resistor(corner, rb, current=0.5e-6):
     return parse_values(ngspice(deck), ["r_ohm"])["r_ohm"]
 
 
+# the xhigh_po body's card: tc1 = -1.47e-3 - 5e-7 rs per kelvin and tc2 = 2.7e-6, about 25 C,
+# rs being the corner's sheet resistance. ngspice applies none of it, because the body's value
+# is an expression.
+XHIGH_RS = {"low": 1700.0, "high": 2300.0}
+XHIGH_TNOM = 25.0
+
+
+def xhigh_factor(corner):
+    """the card's factor on an xhigh_po body at a corner's temperature, by hand"""
+    rs = XHIGH_RS.get(corner.get("res", ""), 2000.0)
+    dt = corner["temp"] - XHIGH_TNOM
+    return 1 + (-1.47e-3 - 5e-7 * rs) * dt + 2.7e-6 * dt ** 2
+
+
+def restored(corner, res, value):
+    """a resistor's value with the xhigh_po card's coefficient written back; res_high_po and
+    the rest keep what ngspice gives, which carries theirs"""
+    return value * xhigh_factor(corner) if "xhigh_po" in res["model"] else value
+
+
 def body_factor(corner, dtype, w, l, current, vsb=0.1):
     """n_b = 1 + dVGS/dVSB at a current: how much more gate-source voltage a device needs
     when its source sits vsb above its body"""
@@ -410,7 +435,8 @@ def hand_i0(corner, sizes):
     I1 = (Ip + Ic)(1 + lambda_p dV), dV being how much more source-drain voltage MPB2 has than
     MPB1. The figure returned is what an n-unit copy with its drain at VDD carries,
     I1 (1 + lambda_n (VDD - VGS(MNB1))), as the ngspice bench reads it. Also returned: RB, the
-    unit's fit with n_b, and the CTAT branch's VC (V), RC (Ohm) and Ic (A)."""
+    unit's fit with n_b, the CTAT branch's VC (V), RC (Ohm) and Ic (A), and i0_coefficient,
+    the same I0 with an xhigh_po RB or RC given its card's temperature coefficient."""
     bias = sizes["bias"]
     unit = bias["unit"]
     i_design = sizes["design"]["i0_ua"] * 1e-6
@@ -422,45 +448,68 @@ def hand_i0(corner, sizes):
     sense = bias["sense"]
     ps = extract(corner, sense["type"], sense["w"], sense["l"], target=i_design / ser)
     nb = body_factor(corner, unit["type"], unit["w"], unit["l"], i_design / kr)
-    r = resistor(corner, bias["rb"], i_design)
-    rc = resistor(corner, bias["rc"], i_design / 4)
+    r_flat = resistor(corner, bias["rb"], i_design)
+    rc_flat = resistor(corner, bias["rc"], i_design / 4)
     u = ut(corner)
     vgs0 = lambda i: p["vt0"] + p["n"] * u * ekv_finv(i / p["is"])
     vsgp = lambda i: pp["vt0"] + pp["n"] * u * ekv_finv(i / pp["is"])
     vgs_sense = lambda i: ps["vt0"] + ps["n"] * u * ekv_finv(i / ps["is"])
 
-    def ctat(ip):
-        # VC cannot fall below VSS: at a current far below the design's, the fit would
-        # put MCT1's gate under its source
-        ic = 0.0
-        for _ in range(30):
-            ic = max(vgs_sense((ip + ic) / ser), 0.0) / rc
-        return ic
+    def solve(r, rc):
+        def ctat(ip):
+            # VC cannot fall below VSS: at a current far below the design's, the fit would
+            # put MCT1's gate under its source
+            ic = 0.0
+            for _ in range(30):
+                ic = max(vgs_sense((ip + ic) / ser), 0.0) / rc
+            return ic
 
-    def i1_of(ip, ic):
-        i1 = ip + ic
-        for _ in range(20):
-            i1 = (ip + ic) * (1 + pp["lambda"] * ((vdd - vgs0(i1)) - vsgp(ip + ic)))
-        return i1
+        def i1_of(ip, ic):
+            i1 = ip + ic
+            for _ in range(20):
+                i1 = (ip + ic) * (1 + pp["lambda"] * ((vdd - vgs0(i1)) - vsgp(ip + ic)))
+            return i1
 
-    f = lambda ip: ip * r * nb - (vgs0(i1_of(ip, ctat(ip))) - vgs0(ip / kr))
-    try:
-        ip = log_bisect(f, 1e-10, 1e-4, steps=100)
-    except SizingError:
-        raise SizingError(f"{corner['name']}: the reference equation has no root")
-    ic = ctat(ip)
-    i1 = i1_of(ip, ic)
+        f = lambda ip: ip * r * nb - (vgs0(i1_of(ip, ctat(ip))) - vgs0(ip / kr))
+        try:
+            ip = log_bisect(f, 1e-10, 1e-4, steps=100)
+        except SizingError:
+            raise SizingError(f"{corner['name']}: the reference equation has no root")
+        ic = ctat(ip)
+        i1 = i1_of(ip, ic)
+        return i1 * (1 + p["lambda"] * (vdd - vgs0(i1))), ic
+
+    i0, ic = solve(r_flat, rc_flat)
     p["nb"] = nb
-    p["vc"], p["rc"], p["ic"] = ic * rc, rc, ic
-    return i1 * (1 + p["lambda"] * (vdd - vgs0(i1))), r, p
+    p["vc"], p["rc"], p["ic"] = ic * rc_flat, rc_flat, ic
+    p["i0_coefficient"] = solve(restored(corner, bias["rb"], r_flat),
+                                restored(corner, bias["rc"], rc_flat))[0]
+    return i0, r_flat, p
 
 
-def ngspice_i0(corner):
-    deck = ("* I0\n" + model_header(corner) + f".include {NETLIST}\n"
-            "Vdd VDD 0 {vdd}\nVpd PD 0 0\nXB VDD 0 NB PB PD OFF cfdda_bias\n"
-            "XN DN NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\nVN VDD DN 0\n"
-            ".control\nop\nlet i0 = i(VN)\nprint i0\n.endc\n.end\n")
-    return parse_values(ngspice(deck), ["i0"])["i0"]
+def ngspice_i0(corner, coefficient=False):
+    """I0 from ngspice; with coefficient, every xhigh_po segment is swapped for the tempco
+    bench's copy, which carries its card's temperature coefficient"""
+    header = model_header(corner)
+    with tempfile.TemporaryDirectory(prefix="sizing-i0-") as folder:
+        netlist = NETLIST
+        if coefficient:
+            with open(os.path.join(folder, "header.spice"), "w") as handle:
+                handle.write(header)
+            try:
+                copies = tempco.restored_subcircuits(os.path.join(folder, "header.spice"))
+                with open(NETLIST) as handle:
+                    renamed, _ = tempco.rename_instances(handle.read())
+            except tempco.TempcoError as err:
+                raise SizingError(f"the tempco swap failed: {err}")
+            netlist = os.path.join(folder, "cells.spice")
+            with open(netlist, "w") as handle:
+                handle.write(copies + renamed)
+        deck = ("* I0\n" + header + f".include {netlist}\n"
+                "Vdd VDD 0 {vdd}\nVpd PD 0 0\nXB VDD 0 NB PB PD OFF cfdda_bias\n"
+                "XN DN NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\nVN VDD DN 0\n"
+                ".control\nop\nlet i0 = i(VN)\nprint i0\n.endc\n.end\n")
+        return parse_values(ngspice(deck), ["i0"])["i0"]
 
 
 def follower(corner, control, netlist=NETLIST):
@@ -494,7 +543,7 @@ def supply_hand(sizes, i0, code=4, widen=1.0):
     sup = sizes["supply"]
     isb = (2 + code / 2) * widen
     units = (sup["bias"] + sup["front_end"] + sup["buffer_tails"] + sup["buffer_biases"]
-             + sup["buffer_floating"] + isb * (1 + sup["output_per_isb"]))
+             + sup["buffer_floating"] + sup["ok"] + isb * (1 + sup["output_per_isb"]))
     return units * i0
 
 
@@ -1364,7 +1413,8 @@ def main(argv=None):
             c = dict(corners[name], name=name)
             i0, r, p = hand_i0(c, sizes)
             run = corner_run(c, text)
-            return {"c": c, "i0": i0, "r": r, "p": p, "i0_sim": ngspice_i0(c), "run": run,
+            return {"c": c, "i0": i0, "r": r, "p": p, "i0_sim": ngspice_i0(c),
+                    "i0_tc_sim": ngspice_i0(c, coefficient=True), "run": run,
                     "fe": hand_front_end(c, sizes, i0, run), "off": offset_hand(c, sizes, i0),
                     "supply": supply_run(c)}
 
@@ -1386,6 +1436,21 @@ def main(argv=None):
                   f"{r['p']['ic'] * 1e6:6.3f} {r['p']['n']:5.2f} {r['p']['nb']:5.2f} "
                   f"{r['i0'] * 1e6:8.3f} {r['i0_sim'] * 1e6:10.3f} {err * 100:+6.1f}%")
         print(f"worst I0 error {worst * 100:.1f} %")
+        print("\nI0 with the xhigh_po card's temperature coefficient (ngspice applies none), "
+              "hand against ngspice with the tempco bench's swap; the flat figures beside them")
+        print(f"{'corner':20} {'flat hand':>9} {'flat ngspice':>12} {'hand uA':>8} "
+              f"{'ngspice uA':>10} {'error':>7}")
+        worst_tc = 0.0
+        for name in names:
+            r = res[name]
+            hand, sim = r["p"]["i0_coefficient"], r["i0_tc_sim"]
+            err = (hand - sim) / sim
+            worst_tc = max(worst_tc, abs(err))
+            if i0_past_tolerance(hand, sim):
+                i0_bad.append(f"{name} (coefficient)")
+            print(f"{name:20} {r['i0'] * 1e6:9.3f} {r['i0_sim'] * 1e6:12.3f} {hand * 1e6:8.3f} "
+                  f"{sim * 1e6:10.3f} {err * 100:+6.1f}%")
+        print(f"worst I0 error with the coefficient {worst_tc * 100:.1f} %")
         slopes = []
         if not args.no_compare:
             slopes = slope_rows(temperature_pairs({n: corners[n] for n in names}),

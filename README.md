@@ -64,7 +64,8 @@ failed stands on signoff/pending, which `make test` prints.
 `signoff run signoff/aucor.toml` ends SIGNOFF PASS on the 21 test cells of
 cells/library.py, with the three planted layout faults (a pair's end dummy deleted, the dummy
 beside a mirror's diode deleted, a guard ring cut) each caught by `make check-layout`. The CFDDA exists as a transistor schematic of kit devices,
-design/cfdda/cfdda.spice, typed by hand. On that schematic the follower, gain, difference, step,
+design/cfdda/cfdda.spice, typed by hand but for its resistor chains, which
+design/cfdda/chains.py writes from design/cfdda/sizes.toml. On that schematic the follower, gain, difference, step,
 common-mode, buffer, offset, swing and trim benches hold the rows quiescent_current,
 follower_bandwidth, phase_margin, gain_error, gain_phase_margin, swing_high, swing_low and
 the project's rows x_loop_margin, buffer_phase_margin, slew_branch_ripple, slew_vs_hand,
@@ -72,14 +73,21 @@ falling_edge_faster, trim_phase_margin and trim_quiescent_current at all 17 corn
 corners the row names), tail_loss at ss_m40_3v0, and offset_3sigma and the project's
 gain_error_mismatch under 40 mismatch samples at tt_27_3v3, ss_m40_3v0 and ff_85_3v6
 (doc/cfdda.rst). The bias reference adds a CTAT current to its PTAT one, so that I0 moves by
-1.16 times between -40 C and 85 C instead of 1.57 (doc/cfdda.rst, section Bias reference).
+1.15 times between -40 C and 85 C instead of 1.57 (doc/cfdda.rst, section Bias reference).
+Its resistors and the OK detector's are res_high_po, because ngspice holds the kit's xhigh_po
+flat over temperature: the tempco bench (benches/cfdda/tempco.py) reruns the figures that
+xhigh_po's temperature coefficient moves, with the coefficient written into a run-time copy of
+the kit's subcircuit, and its rows hold them to the sign-off limits at 17 corners. The block
+has no xhigh_po left, so both ways read the same; tempco_tail_loss (1.79 % at
+ss_m40_3v0_rclow) and tempco_ok_trip_over_working_min are missed (section Resistor temperature
+coefficients).
 The faults quad_device_shrunk and isb_source_widened are caught on the schematic. The stretch
 row trim_tracking is missed (section Trim codes). The controller design/cfdda/cfdda_ctrl.v
 runs inside ngspice in the powerdown, powerup and trim_step benches, which hold
 powerdown_current, wake_time and the project's rows ready_after_settled, ready_after_slow_ramp
 and trim_code_step at all 17 corners, and the supply bench holds the project's row
 ok_trip_headroom; the faults reference_stuck and ctrl_code_jumps are caught. OK's trip point
-falls below the working minimum at 10 of 11 corners, so the project's row
+falls below the working minimum at all 11 corners, so the project's row
 ok_trip_over_working_min is missed (doc/cfdda.rst, section Power-down, OK and the controller).
 The block is not laid out, and the sizing script does not yet print the off device's current
 at ±200 mV or the leakage of the off devices, so `signoff run signoff/cfdda.toml` ends SIGNOFF
@@ -100,4 +108,4 @@ outside CI, `python design/cfdda/swing_study.py` the swing bench's sensitivity t
 gmin, and `make bias-study` the bias reference alone at 17 corners (start-up, power-down, VDD
 ramps and its CTAT loop's margin) (doc/cfdda.rst, sections Offset, Output swing and Bias
 reference). The MIM capacitor and the poly
-resistors (xhigh_po in the bias reference, res_high_po in the buffer) are not drawn yet.
+resistors (res_high_po in the bias reference, the OK detector and the buffer) are not drawn yet.
