@@ -567,7 +567,8 @@ figures.
 
 Every row that the spec group measures, at its worst corner, before (the spec group on a copy
 of commit fe963b2) and after (``signoff run signoff/cfdda.toml`` on a copy of the working tree
-of this change, on eight cores), both of 2026-12-26, with the tempco rows of the kept design:
+of this change, on eight cores; the CI run of commit f9a1312 read every value the same), both of
+2026-12-26, with the tempco rows of the kept design:
 
 .. list-table::
    :header-rows: 1
@@ -3258,3 +3259,15 @@ each. The sign-off of commit ebe5c96 had taken 1783 s on a fresh clone pinned to
 172 s, the library's sign-off 252 s and the block's 879 s (spec 722 s, faults 157 s). Every bench
 ran about a tenth slower there than in the run above, on the same decks, so the block's sign-off
 is best taken as 810 to 880 s on this machine.
+
+The tempco benches (section Resistor temperature coefficients) came with the move of RB, RC
+and the OK detector's resistor to res_high_po. ``.ci/run`` on a fresh clone of commit f9a1312,
+pinned to two cores with an empty HOME (2026-12-26), was green in 1291 s: make 15 s, pytest
+100 s, check-layout 4 s, the sizing script 128 s, the library's sign-off 229 s and the block's
+814 s (spec 693 s, faults 120 s). The bench tempco took 356 s of run time at 17 corners (24.4 s
+at most a corner) and tempco_supply 33 s at 11, and the other decks ran about a quarter faster
+than in the table above: difference 224 s, gain 137 s, powerdown 118 s, trim 97 s, step 79 s,
+powerup 72 s, trim_step 51 s, offset 85 s. The twenty xhigh_po segments that went were
+subcircuits with a voltage-dependent body, which ngspice evaluates at every step (section Bias
+reference), while res_high_po's body is a plain resistor; the machine's own spread between runs
+is about a tenth.

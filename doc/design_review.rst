@@ -414,10 +414,12 @@ The plan's review of its step 4 sections lists R37 to R41. Their state in the pr
        short form to its full form at tt_27_3v3 and at the corners where its rows are worst
        (doc/cfdda.rst, section Sign-off time). The block's sign-off took 807 s on two cores on a
        copy of the working tree of the change and 879 s in ``.ci/run`` on a fresh clone of
-       commit cb6c81a (1388 s in all), 2026-12-26, against 1783 s for commit ebe5c96.
-     - The tempco bench and the tail-loss row at 17 corners add to the run; the plan's 20
-       minutes on two cores holds them. Extraction and the parts' own sign-off add more in
-       step 5.
+       commit cb6c81a (1388 s in all), 2026-12-26, against 1783 s for commit ebe5c96. With the
+       tempco benches (389 s of run time) and the reference on res_high_po, which made the
+       other decks about a quarter faster, it took 814 s in ``.ci/run`` on a fresh clone of
+       commit f9a1312 pinned to two cores (1291 s in all), 2026-12-26.
+     - The tail-loss row at 17 corners adds to the run; the plan's 20 minutes on two cores
+       holds it. Extraction and the parts' own sign-off add more in step 5.
 
 Findings of step 4
 ------------------

@@ -109,15 +109,9 @@ def kit_files(header):
                     raise TempcoError(f"{path}: unparsed include: {statement}")
                 walk(target, path)
 
-    lines = header.read_text(errors="replace").splitlines()
-    for span in statements(lines):
-        statement = joined(lines, span)
-        if is_include(statement):
-            target = include_path(statement, header.parent)
-            if target is None:
-                raise TempcoError(f"{header}: unparsed include: {statement}")
-            walk(target, header)
-    return seen
+    # the header is the walk's first file, and holds no model of its own
+    walk(header, None)
+    return seen[1:]
 
 
 def subcircuit(files, name):

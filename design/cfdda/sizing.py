@@ -68,9 +68,12 @@ do not change the exit status. The plan's rule for rx (8 |rx(fc)| at most Rf/4) 
 information only and is not a target: the gain-8 phase margin that it stands for is held by the
 gain bench's row gain_phase_margin, and is met while the rule is missed at every corner.
 
+At every corner it also runs the supply bench's slow ramps and prints the working minimum
+(each tail within 1 % with the inputs at 1.1 V) beside the VDD where OK falls and rises, and
+whether OK's trip lies between the working minimum and 3.0 V, the plan's window.
+
 Not yet printed: the off device's current at +-200 mV against the 3 sigma tail and mirror
-imbalance, the OK detector's trip point against the working minimum, and the leakage of the
-off transistors at ff_85_3v6.
+imbalance, and the leakage of the off transistors at ff_85_3v6.
 """
 import argparse
 import cmath
