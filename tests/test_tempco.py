@@ -198,7 +198,9 @@ def test_a_1p41_segment_left_fails(tmp_path):
 def test_a_copy_that_keeps_the_generic_name_fails(tmp_path):
     copy = tmp_path / "copy"
     (copy / "benches" / "cfdda").mkdir(parents=True)
+    (copy / "design" / "cfdda").mkdir(parents=True)
     shutil.copy(SCRIPT, copy / "benches" / "cfdda" / "tempco.py")
+    shutil.copy(ROOT / "design" / "cfdda" / "mcstats.py", copy / "design" / "cfdda")
     assert "deliberate test bug" in GENERIC_KEPT.read_text().splitlines()[0].lower()
     patched = subprocess.run(["patch", "-p1", "-i", str(GENERIC_KEPT)], cwd=copy,
                              capture_output=True, text=True)

@@ -5,6 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "design" / "cfdda"))
+from mcstats import NUMBER  # noqa: E402
+
 KIT = "sky130_fd_pr__res_xhigh_po"
 KIT_0P69 = KIT + "_0p69"
 COPY = "tempco_res_xhigh_po"
@@ -12,7 +15,6 @@ COPY_0P69 = COPY + "_0p69"
 RENAMES = {KIT: COPY, KIT_0P69: COPY_0P69}
 COUNT_NAMES = {KIT: "renamed_generic", KIT_0P69: "renamed_0p69"}
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)")
 
 # what voids a run, as signoff judges it
