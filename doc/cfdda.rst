@@ -20,16 +20,16 @@ gain, difference, step, common mode, the buffer alone, swing, supply rejection, 
 power-down, power-up, trim steps and supply ramps, and the offset bench under mismatch (the
 difference bench too, for gain_error_mismatch); the power-down, power-up and trim-step benches
 run the controller inside ngspice (section Power-down, OK and the controller). The tempco
-bench reruns seven of them with the kit's xhigh_po temperature coefficient written back in
+bench reruns eight of them with the kit's xhigh_po temperature coefficient written back in
 (section Resistor temperature coefficients). Sign-off runs
 the benches in short forms, with shorter holds and coarser time steps where the figures do not
 move (section Sign-off time). The sizing script
 design/cfdda/sizing.py checks its hand sizes against ngspice. Every row that those benches
-measure is met on the schematic except the stretch row trim_tracking (section Trim codes) and
-the project's row ok_trip_over_working_min, whose window the input stage leaves empty at two
-corners (section Power-down, OK and the controller), and its tempco row and tempco_tail_loss,
-which the same headroom misses; falling_edge_faster is met since the
-flatter bias reference (sections Bias reference and Slew). None of the parts is laid out, so the cells are listed with
+measure is met on the schematic except the stretch row trim_tracking (section Trim codes).
+The front end's quad and tail units were resized for headroom at 3.0 V, which brought the
+working minimum under 2.85 V at every corner and OK's trip into its window (section Input
+headroom), and falling_edge_faster is met since the flatter bias reference (sections Bias
+reference and Slew). None of the parts is laid out, so the cells are listed with
 ``layout = ""`` in signoff/cfdda.toml, signoff notes them as not laid out, and each row is
 judged on the schematic as its item ROW/schematic while the row itself stays pending for the
 extracted netlist. The hand-over views (symbol, LEF, Verilog-A model, datasheet) and the
@@ -363,9 +363,12 @@ own ``.model resbody`` line) written into the body's expression through ngspice'
 and copies the 0p69 wrapper the same way. In a copy of the cell netlist it points every
 instance of both kit names (the 0p69 wrapper, and the generic subcircuit that a segment drawn
 off 0.69 um extracts as) at the copies, prints the count of each, and fails if any xhigh_po
-instance is left. It then runs the short forms of the follower, gain, powerdown, trim, step and
-common-mode decks (bench tempco) and of the supply deck (bench tempco_supply, at the eleven
-corners of the supply rows), and prints their figures under the deck's name. ngspice's variable
+instance is left. It then runs the short forms of the follower, gain, powerdown, trim, step,
+common-mode and difference decks (bench tempco) and of the supply deck (bench tempco_supply, at
+the eleven corners of the supply rows), and prints their figures under the deck's name. The
+difference deck, for the row tempco_gain_error, came with the front end of section Input
+headroom, because a tail that runs out of headroom shows first in the gain error; it reads
+0.495 % at worst (ff_85_3v6_rclow), the same as the sign-off bench at every corner. ngspice's variable
 tempco_subset, which only this bench sets, makes the gain deck run gains 1 and 8 and the trim
 deck codes 4 and 7, the gains and codes that the tempco rows read. Each tempco row holds its
 figure to the limit of its sign-off row at 17 corners. Nothing of the kit is written into the
@@ -965,13 +968,17 @@ Front end
 The front end follows the plan (section Topology, parts 2 to 4), with the sizes that the runs
 below chose:
 
-- Quad MP1 to MP4: each device two fingers of W = 4 um, L = 20 um (160 um² of gate), each pair's
+- Quad MP1 to MP4: each device two fingers of W = 6 um, L = 13 um (156 um² of gate), each pair's
   well on its common source (TA for MP1/MP2, TB for MP3/MP4). MP1 takes IN1, MP2 IN2, MP3 IN3
   and MP4 the X node; MP1 and MP4 drain to VSS, MP2 into the mirror's diode, MP3 into node A.
-- Long p-units (``cfdda_punit``): two pfets of W = 4 um, L = 20 um in series. PT is the diode of
+- Long p-units (``cfdda_punit``): two pfets of W = 8 um, L = 20 um in series. PT is the diode of
   two of them fed by one n-unit, so each carries I0/2. Each tail is ten of them (2.5 uA at tt,
-  1600 um² of gate), cascoded by a pfet of W = 8 um, L = 1 um on CPT, a long p-diode
-  (W = 0.5 um, L = 16 um) fed by one n-unit; MP12 is eight (2.0 uA) and MP13 two.
+  3200 um² of gate), cascoded by a pfet of W = 8 um, L = 1 um on CPT, a long p-diode
+  (W = 0.5 um, L = 16 um) fed by one n-unit; MP12 is eight (2.0 uA) and MP13 two. The units of
+  each tail sit in a well of their own on STA or STB, which the block ties to VDD.
+- The quad's W/L and the units' width were set for the input headroom at 3.0 V (section Input
+  headroom); until then the quad was two fingers of W = 4 um, L = 20 um and the units
+  W = 4 um.
 - Mirror: MN5 and MN6 are each two nfets of W = 10 um, L = 20 um in series (400 um²), cascoded
   by MN5C and MN6C (W = 4 um, L = 1 um) on CN, a long n-diode (W = 0.7 um, L = 20 um) fed by
   one p-unit. MN5's gate is taken from the top of its cascode.
@@ -985,7 +992,7 @@ below chose:
 
 The netlist has no dummy devices. The library's arrays put the end dummies of every row on its
 body net, and in this block each matched row's body is also its source net (the quad's wells on
-TA and TB, VSS for the n-channel rows, VDD for the long p-units), so each dummy has all four
+TA and TB, VSS for the n-channel rows, VDD, STA or STB for the long p-units), so each dummy has all four
 terminals on one net and LVS drops it, as it does for the library's quad and mirror cells, whose
 schematics carry no dummies either (``signoff run signoff/aucor.toml``). A row that ends next
 to a terminal off its body net (a series stack that ends on a drain, for example) keeps its
@@ -1310,11 +1317,224 @@ Common mode
 
 benches/cfdda/common_mode.sp holds IN1, IN2 and IN3 together at 0.7, 0.9 and 1.1 V in the
 follower set-up and prints both tails' currents; the project row tail_loss holds the larger
-loss at 1.1 V against the current at VREF to 1 % at ss_m40_3v0, the corner that the plan names
-(design review R18). ``signoff sim signoff/cfdda.toml common_mode --schematic`` of 2026-12-25:
-1.8479 uA at VREF, 1.8480 uA at 0.7 V and 1.8441 uA at 1.1 V for tail A (tail B within 0.04 nA
-of it), a loss of 0.21 %. (Before the CPT change below: 1.6514, 1.6561 and 1.6442 uA, 0.43 %.) The bench reads the currents from the tail cascodes by name,
-which the extracted netlist will not keep.
+loss at 1.1 V against the current at VREF to 1 % at all 17 corners (design review R10, R18).
+The bench builds the block from its four parts, as ``cfdda`` does, and feeds each tail's units
+(their sources and their well, the ports STA and STB of ``cfdda_fe``) from VDD through a 0 V
+source of its own, so the figure needs no device name and the extracted parts will keep it.
+The supply bench reads the tails the same way. tests/test_tail_meter.py reads the tail
+cascodes' drain current beside the meters at ss_m40_3v0_rclow, where the loss is largest:
+0.26328 % against 0.26328 %, and a working minimum of 2.8153 V against 2.8145 V. Until this
+change both benches read the cascodes by name, and the row was judged at ss_m40_3v0 alone.
+
+``signoff sim signoff/cfdda.toml common_mode --schematic`` of 2026-12-26 on the front end of
+section Input headroom: the loss is 0.263 % at worst (ss_m40_3v0_rclow, 2.9416 uA at VREF and
+2.9338 uA at 1.1 V), 0.206 % at ss_85_3v0 and 0.179 % at ss_m40_3v0, and at most 0.005 % at
+the 3.3 V and 3.6 V corners. Before, it read 1.79 % at ss_m40_3v0_rclow, 1.16 % at ss_85_3v0
+and 0.68 % at ss_m40_3v0 (the CI run of commit f9a1312).
+
+Input headroom
+--------------
+
+With the inputs at the top of their range the front end needs VDD of at least 1.1 V, plus the
+quad's VSG at its current, plus what the tail needs to keep its current. The working minimum is
+that sum: the lowest VDD at which each tail, with the inputs at 1.1 V, keeps within 1 % of its
+current at VREF. The supply bench finds it on a slow ramp of VDD and prints its two parts at
+that point, the quad's VSG (vsg_high_v, TA or TB less 1.1 V) and the tail's knee (knee_v,
+VDD less TA or TB). The plan asks for a working minimum of at most 2.85 V at every corner, so
+that OK has a window of at least 150 mV below 3.0 V.
+
+The front end of commit f9a1312 needed 2.82 to 3.04 V, above 3.0 V at ss_85_3v0 and
+ss_m40_3v0_rclow. At ss_m40_3v0_rclow, the corner with the most current, the quad (two fingers
+of W = 4 um, L = 20 um, about 1.5 uA a device) took 1.575 V of VSG and the tail 0.361 V. The quad
+was that narrow because a wider one steers more of its tail at ±200 mV, and the gain error
+under mismatch grows with it (section Sizing runs). The tail's long units, two pfets of
+W = 4 um, L = 20 um in series with gm/Id about 5, have a soft knee: at 1 % of loss they need
+well over their VDSAT.
+
+We tried the levers on copies of the tree with the supply and common-mode benches at their
+corners and the difference bench under 40 mismatch samples at ss_m40_3v0 (``signoff sim``,
+2026-12-26). The working minimum is the largest over the eleven corners of the supply rows,
+the tail loss the largest over 17.
+
+.. list-table::
+   :header-rows: 1
+
+   * - front end
+     - working minimum (V)
+     - tail loss (%)
+     - gain_error_mismatch (%)
+   * - commit f9a1312: quad 4/20, units W = 4 um
+     - 3.036, ss_m40_3v0_rclow
+     - 1.79
+     - 1.54
+   * - the tail cascodes left out
+     - 3.023
+     - 1.42
+     - not run
+   * - units W = 12 um
+     - 2.927
+     - 0.49
+     - 1.48
+   * - units W = 20 um
+     - 2.900
+     - 0.50
+     - not run
+   * - units W = 32 um
+     - 2.886
+     - 0.55
+     - not run
+   * - quad 6/13, units W = 4 um
+     - 2.892
+     - not run
+     - 2.25
+   * - quad 5/16, units W = 12 um
+     - 2.843
+     - 0.35
+     - 1.75
+   * - quad 6/13, units W = 12 um
+     - 2.784
+     - 0.29
+     - 2.24
+   * - quad 8/10, units W = 12 um
+     - 2.721
+     - 0.21
+     - 3.64, missed
+   * - quad 6/13, units W = 8 um (kept)
+     - 2.815
+     - 0.26
+     - 2.25
+
+The cascode costs almost nothing: without it the units' own output conductance loses most of
+the 1 % as TA rises by 0.2 V. Wider units lower their VDSAT at the same L, and their current
+mismatch stays about the same, since in strong inversion it goes with 1/L; past W = 12 um the
+gain is small. The quad's W/L is the larger lever: two fingers of W = 6 um, L = 13 um (about
+the same gate area, so the same offset) take 0.14 V off the VSG at ss_m40_3v0_rclow, and the
+gain error under mismatch rises from 1.54 to 2.25 %. At 8/10 it passed 3 %. Units of
+W = 12 um gave 30 mV more than W = 8 um, but their gate capacitance on PT slowed the gain-8
+wake-up from 86.95 to 90.84 us at ss_m40_3v0_rchigh, past the 90 us kept for the layout; at
+W = 8 um it reads 88.91 us. VREF stays at 0.9 V, since the front end alone reached the target.
+
+The kept point's working minimum, both ways (the supply bench and the tempco bench's supply
+deck, ``signoff run signoff/cfdda.toml --only spec`` on a copy of the working tree of this
+change, 2026-12-26, volts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before
+     - now
+     - VSG at 1.1 V
+     - knee
+   * - ss_m40_3v0_rclow
+     - 3.034
+     - 2.815
+     - 1.431
+     - 0.284
+   * - ss_m40_3v0
+     - 2.973
+     - 2.777
+     - 1.407
+     - 0.269
+   * - ss_m40_3v0_rchigh
+     - 2.930
+     - 2.749
+     - 1.390
+     - 0.259
+   * - tt_m40_3v0
+     - 2.915
+     - 2.727
+     - 1.361
+     - 0.265
+   * - ss_85_3v0
+     - 3.011
+     - 2.724
+     - 1.279
+     - 0.345
+   * - tt_27_3v3
+     - 2.937
+     - 2.698
+     - 1.292
+     - 0.306
+   * - ff_m40_3v0
+     - 2.857
+     - 2.677
+     - 1.315
+     - 0.261
+   * - tt_85_3v0
+     - 2.947
+     - 2.670
+     - 1.230
+     - 0.340
+   * - ff_85_3v6_rclow
+     - 2.966
+     - 2.668
+     - 1.212
+     - 0.356
+   * - ff_85_3v0
+     - 2.883
+     - 2.617
+     - 1.182
+     - 0.334
+   * - ff_85_3v6_rchigh
+     - 2.822
+     - 2.580
+     - 1.160
+     - 0.319
+
+The tempco bench reads the same figures, since the block holds no xhigh_po. The cold corners
+now set the minimum through the quad's VSG, and the hot ones need the most knee. The other rows
+at their worst corners, before (a copy of commit f477d1f) and after (the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before
+     - now
+   * - gain_phase_margin
+     - 52.55, ff_85_3v6_rchigh
+     - 59.77, ff_85_3v6_rchigh
+   * - x_loop_margin
+     - 50.67, ss_m40_3v0_rclow
+     - 54.14, ss_m40_3v0_rclow
+   * - wake_time
+     - 86.95 us, ss_m40_3v0_rchigh
+     - 88.91 us, ss_m40_3v0_rchigh
+   * - quiescent_current, trim_quiescent_current
+     - 25.86, 28.16 uA
+     - 25.88, 28.18 uA
+   * - follower_bandwidth
+     - 124.9 kHz
+     - 123.0 kHz
+   * - falling_edge_faster
+     - 1.137
+     - 1.115
+   * - gain_error, gain_error_mismatch
+     - 0.596 %, 1.544 %
+     - 0.495 %, 2.248 %
+   * - offset_3sigma
+     - -13.74 mV
+     - -12.37 mV
+   * - phase_margin, trim_phase_margin
+     - 71.68, 67.83
+     - 73.07, 68.64
+   * - ready_after_settled, ready_after_slow_ramp
+     - 100.5, 194.9 us
+     - 98.59, 325.6 us
+   * - ok_trip_over_working_min, ok_trip_headroom
+     - -0.178 V (11 of 11 missed), 0.066 V
+     - 0.047 V, ff_m40_3v0; 0.051 V, ss_m40_3v0_rchigh
+
+Node A's headroom with IN3 at the bottom of the range bounds any move of VREF downwards. The
+sizing script prints it at 17 corners: with IN3 at 0.7 V, MP3 keeps 0.83 to 0.94 V above its
+VDSAT plus 50 mV in ngspice (least at ff_85_3v6_rclow), against 0.87 to 0.96 V with the old
+quad, whose VSG was higher (``make sizing`` on the working tree of this change, 2026-12-26).
+The sizing script also prints the working minimum by hand as 1.1 V plus the quad's EKV VSG plus
+the knee at which the hand tail loses 1 %, beside the supply bench's figures, and holds it
+within 60 mV: it reads 8 to 28 mV high, most of it the hand VSG. Below that it prints OK's fall
+less the working minimum at 17 corners and checks that the spread and the hysteresis fit the
+narrowest window.
 
 Sizing script
 -------------
@@ -1950,6 +2170,8 @@ a heading that says so and leaves them out of its list of missed plan targets.
 Tail, MP3 and offset
 ~~~~~~~~~~~~~~~~~~~~
 
+The figures of this subsection are of the quad of W = 4 um, L = 20 um and tail units of
+W = 4 um; section Input headroom gives the tail and MP3 of the front end that replaced them.
 The tail's hand figure takes CPT one diode below VDD, the cascode MPTAC in EKV (forward less
 reverse current, so that it holds in triode) and the ten long units with λ read between their
 own two source-drain voltages. At ss_m40_3v0, the plan's corner, it reads 0.254 % against
@@ -2634,19 +2856,19 @@ Verilator starts every flop at 0 until the reset edge, so the benches hold PD hi
 over the first microsecond.
 
 **OK detector** (subcircuit ``cfdda_ok``, in cfdda.spice). A replica of one input finger and of
-its tail runs at about I0/6: the tail is a long p-unit narrowed to W = 1 um on PT with its
-cascode on CPT, and the input (W = 0.42 um, L = 20 um, body on its source, the current density
-of a quad finger with the inputs at 1.1 V) has its gate at VX. A 2:1 n-mirror sinks half the
-replica current from OKN against four pfets of W = 0.9 um, L = 20 um in series on PT, so OK rises
-once the replica keeps about 90 % of its current. VX is ten PB pfets of W = 1 um, L = 16 um
-(about I0 in all) into RX, 39 res_high_po segments of RB's size, 1.19 V at tt_27_3v3: I0 times
-a resistance of RB's kind moves little over temperature and resistor corner. Until the
-reference moved to res_high_po (section Resistor temperature coefficients), VX was one such
-pfet into 7.05 mm of xhigh_po, which drew a tenth of the current. OFF, high while the
-reference is off and in power-down, holds OKN at VDD and OK low. The detector drew 0.17 uA at
-tt_27_3v3 and 0.21 uA at ff_85_3v6_rclow with the single pfet (operating points of the study
-below), and now draws about 0.5 uA more. The reference of the comparison sits on PT because a PB pfet of W = 1 um
-did not follow PT's long units over the corners, and OK then never rose at several of them.
+its tail runs at about I0/7: the tail is a long p-unit narrowed to W = 2 um on PT with its
+cascode on CPT, and the input (W = 1 um, L = 19 um, body on its source, the current density
+of a quad finger) has its gate at VX. A 2:1 n-mirror sinks half the replica current from OKN
+against four pfets of W = 1.8 um, L = 20 um in series on PT, so OK rises once the replica keeps
+about 90 % of its current. VX is ten PB pfets of W = 1 um, L = 16 um (about I0 in all) into RX,
+46 res_high_po segments of RB's size, 1.40 V at tt_27_3v3: I0 times a resistance of RB's kind
+moves little over temperature and resistor corner. OFF, high while the reference is off and in
+power-down, holds OKN at VDD and OK low. The reference of the
+comparison sits on PT because a PB pfet of W = 1 um did not follow PT's long units over the
+corners, and OK then never rose at several of them. Until the reference moved to res_high_po
+(section Resistor temperature coefficients), VX was one such pfet into 7.05 mm of xhigh_po,
+and until the front end of section Input headroom the replica input was W = 0.42 um,
+L = 20 um with 39 segments of RX.
 
 **Working minimum and trip point.** The working minimum is the lowest VDD at which each input
 tail, with the inputs at 1.1 V, keeps within 1 % of its current with the inputs at VREF (the
@@ -2849,6 +3071,88 @@ the tempco bench reads the same), in volts, with OK's fall less the working mini
 OK now falls 32 to 178 mV below the working minimum at every corner, a spread of 146 mV, and
 rises 66 mV or more below 3.0 V. The working minimum lies above 3.0 V at ss_85_3v0 and
 ss_m40_3v0_rclow, as before.
+
+With the front end of section Input headroom the working minimum is 2.580 to 2.815 V, and the
+detector follows it: its replica input has the quad's current density, its replica tail and
+reference scale with the units, and RX went from 39 to 46 segments. The supply bench in
+``signoff run signoff/cfdda.toml --only spec`` on a copy of the working tree of that change
+(2026-12-26; the tempco bench reads the same), in volts, with OK's fall less the working
+minimum in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - working minimum
+     - OK falls
+     - OK rises
+     - fall less minimum
+   * - tt_27_3v3
+     - 2.698
+     - 2.796
+     - 2.807
+     - +98
+   * - tt_m40_3v0
+     - 2.727
+     - 2.823
+     - 2.833
+     - +96
+   * - tt_85_3v0
+     - 2.670
+     - 2.782
+     - 2.794
+     - +111
+   * - ss_m40_3v0
+     - 2.777
+     - 2.920
+     - 2.931
+     - +143
+   * - ss_85_3v0
+     - 2.724
+     - 2.867
+     - 2.879
+     - +142
+   * - ff_m40_3v0
+     - 2.677
+     - 2.723
+     - 2.735
+     - +47
+   * - ff_85_3v0
+     - 2.617
+     - 2.694
+     - 2.707
+     - +77
+   * - ss_m40_3v0_rclow
+     - 2.815
+     - 2.908
+     - 2.918
+     - +93
+   * - ss_m40_3v0_rchigh
+     - 2.749
+     - 2.937
+     - 2.949
+     - +188
+   * - ff_85_3v6_rclow
+     - 2.668
+     - 2.717
+     - 2.728
+     - +48
+   * - ff_85_3v6_rchigh
+     - 2.580
+     - 2.683
+     - 2.696
+     - +104
+
+OK falls 47 to 188 mV above the working minimum, a spread of 142 mV, with 10 to 13 mV of
+hysteresis, and rises 51 mV or more below 3.0 V (ss_m40_3v0_rchigh). The narrowest window,
+3.0 V less the highest working minimum, is 185 mV, so the spread and the hysteresis fit with
+30 mV to spare. Both rows, ok_trip_over_working_min and ok_trip_headroom, are met, and so are
+their tempco rows. Most of the spread is VX: 1.324 V at ss_m40_3v0_rclow against 1.402 V at
+ss_m40_3v0_rchigh, where the low resistors give more I0 but less RX (``signoff sim`` operating
+points with the inputs at 1.1 V). On the way, with units of W = 12 um, the old replica input of
+W = 0.42 um, L = 20 um with RX of 42 segments fitted too (32 to 201 mV, a spread of 169 mV), and
+one of W = 0.42 um, L = 8 um with 46 segments spread by 144 mV but fell on the working minimum
+at ff_m40_3v0.
 
 **Power-down.** In power-down the bias reference's gates go to the rails, OFF holds the output
 pair's gates at their rails, Z and node A are held at VSS, and the detector stops. The OFF

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The document Design review of the plan records one review of the architecture plan, made before design work began, that looked for three kinds of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 and 2 of the plan's order of work (Foundation; Matching primitives and ``aucor check``) are built, and step 3 (CFDDA sizing and schematic, every bench on the schematic); of step 4, the flatter bias reference, the control logic with its power-down, power-up and trim-step benches, and the short forms that bring the block's sign-off within its CI budget are built; for the rows not covered yet, that column names the step that builds the test. The static trim bench (the plan's trim bench drives the codes through the controller, which the trim_step bench does for the running changes) and the 500-sample run of step 6 are built already.
+The document Design review of the plan records one review of the architecture plan, made before design work began, that looked for three kinds of failure across the whole design: ordinary operation, limits and mode changes, and budgets. All of the fixes below are in the plan, and no limit of the specification was eased to make room for them. The last column gives the test or run that covers each finding. Steps 1 and 2 of the plan's order of work (Foundation; Matching primitives and ``aucor check``) are built, and step 3 (CFDDA sizing and schematic, every bench on the schematic); of step 4, the flatter bias reference, the control logic with its power-down, power-up and trim-step benches, the short forms that bring the block's sign-off within its CI budget, the reference under the resistors' temperature coefficients and the input stage's headroom at 3.0 V are built; for the rows not covered yet, that column names the step that builds the test. The static trim bench (the plan's trim bench drives the codes through the controller, which the trim_step bench does for the running changes) and the 500-sample run of step 6 are built already.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The document Design review of the plan records one review of the architecture pl
      - low
      - At ss, -40 C and 3.0 V the tail had about 0 V of margin with a 1.2 V input (VSG 1.38 V against a tail knee of about 0.4 V at gm/Id 5). In addition, 200 mV of differential input steers about 86 % of a tail, not less than 60 %.
      - VREF is lowered to 0.9 V, which puts the inputs at 0.7 V to 1.1 V. The sizing script checks that each tail loses at most 1 % of its current at the top of that range, and prints the X-loop gain at ±200 mV.
-     - Covered in part: the common-mode bench and the project row tail_loss (0.69 % at ss_m40_3v0 on the schematic, 0.21 % before the flatter bias reference; see R18). The sizing script prints the X-loop gain at ±200 mV at 17 corners, least 132 (ff_85_3v6_rchigh, +200 mV), held against ngspice at tt_27_3v3 within 30 %.
+     - Covered in part: the common-mode bench and the project row tail_loss at 17 corners, 0.263 % at worst (ss_m40_3v0_rclow) on the schematic since the quad of two fingers of W = 6 um, L = 13 um and tail units of W = 8 um (doc/cfdda.rst, section Input headroom; ``signoff run signoff/cfdda.toml --only spec`` on a copy of that change's working tree, 2026-12-26). Before, the quad of W = 4 um, L = 20 um took 1.575 V of VSG at ss_m40_3v0_rclow and the loss read 1.79 % there, with the row judged at ss_m40_3v0 alone (0.68 %). The sizing script prints the X-loop gain at ±200 mV at 17 corners, least 132 (ff_85_3v6_rchigh, +200 mV, before that change), held against ngspice at tt_27_3v3 within 30 %.
 
 Cases from the second review
 ----------------------------
@@ -245,21 +245,22 @@ The plan lists R15 to R26 with its fixes. Their state in the project:
        branch's largest current is I0/4 (0.11 uA at ss_m40_3v0_rchigh) against the plan's
        0.75 uA.
    * - R18
-     - The common-mode bench and the project row tail_loss: 0.69 % at ss_m40_3v0 on the
-       schematic (CI run of commit 1415a70; 0.21 % before the flatter bias reference), against
-       the tail's current with the inputs at VREF.
-     - The sizing script prints the loss at 17 corners (0.834 % hand, 0.687 % ngspice at
-       ss_m40_3v0, commit 1415a70; 0.254 % and 0.208 % before the flatter bias reference raised
-       I0 at -40 C by a third). Beyond the plan's corner it passes 1 % at ss_m40_3v0_rclow
-       (1.84 % in ngspice, 0.43 % before) and at ss_85_3v0 (1.21 %, 1.34 % before), where CPT's
-       diode leaves the tail cascode in triode at VREF and the units reach their knee at 1.1 V;
-       the row is judged at ss_m40_3v0 only. A CPT diode of W = 4 um, L = 16 um spread
-       the loss evenly (0.65 % at worst over 17 corners, common-mode bench on a development
-       copy) but left the tail units 0.11 to 0.16 V into triode at VREF, 18 to 23 % below their
-       design current (the sizing script's comparison failed), so it was not kept: at 3.0 V and
-       a 1.1 V common mode the quad, the cascode and the units do not fit together with room at
-       every corner. The bench reads the tails by device name, which the extracted netlist will
-       not keep.
+     - The common-mode bench and the project row tail_loss at 17 corners, against the tail's
+       current with the inputs at VREF: 0.263 % at worst (ss_m40_3v0_rclow), 0.206 % at
+       ss_85_3v0 (``signoff run signoff/cfdda.toml --only spec`` on a copy of the working tree
+       of the input-headroom change, 2026-12-26). The common-mode and supply benches build the
+       block from its parts and read each tail through a meter on its units' sources and well
+       (ports STA and STB), and tests/test_tail_meter.py holds the meters to the cascodes'
+       drain current at ss_m40_3v0_rclow (0.26328 % both, and a working minimum of 2.8153 V
+       against 2.8145 V).
+     - The extracted netlist. Before that change the row was judged at ss_m40_3v0 alone
+       (0.68 %), and it read 1.79 % at ss_m40_3v0_rclow and 1.16 % at ss_85_3v0: at 3.0 V and a
+       1.1 V common mode the quad of W = 4 um, L = 20 um took 1.575 V of VSG, and the tail's
+       long units of W = 4 um have a soft knee. A CPT diode of W = 4 um, L = 16 um had spread
+       the loss evenly (0.65 % at worst) but left the tail units 18 to 23 % below their design
+       current, and leaving the cascodes out gained 13 mV; the quad of two fingers of
+       W = 6 um, L = 13 um and units of W = 8 um are kept (doc/cfdda.rst, section Input
+       headroom).
    * - R19
      - The project row x_loop_margin: the gain bench's Tian probe at MP4's gate, gains 1 and 8,
        least 50.6 degrees at 17 corners on the schematic (ss_m40_3v0_rclow, CI run of commit
@@ -391,24 +392,31 @@ The plan's review of its step 4 sections lists R37 to R41. Their state in the pr
        tree, 2026-12-26).
      - The extracted netlist.
    * - R38
-     - The tempco bench prints the working minimum, the tail loss and the trip figures, and its
-       rows judge the tail loss at 17 corners. With no xhigh_po left, the working minimum is the
-       same both ways, 2.822 to 3.034 V (``make sizing``, 2026-12-26).
-     - The working minimum at most 2.85 V; tempco_tail_loss is missed (1.79 % at
-       ss_m40_3v0_rclow) and pending.
+     - The tempco bench prints the working minimum, the tail loss, the trip figures and the
+       gain error (row tempco_gain_error, 0.495 % at worst), and its rows judge them at 17
+       corners. With no xhigh_po left, both ways read the same. Since the quad of two fingers of
+       W = 6 um, L = 13 um and tail units of W = 8 um the working minimum is 2.580 to 2.815 V
+       (ss_m40_3v0_rclow), against 2.822 to 3.034 V before, and the tail loss 0.263 % at worst
+       (``signoff run signoff/cfdda.toml --only spec`` on a copy of that change's working tree,
+       2026-12-26; doc/cfdda.rst, section Input headroom).
+     - The extracted netlist; 35 mV of room to 2.85 V at ss_m40_3v0_rclow.
    * - R39
-     - The sizing script prints OK's trip points against the working minimum at 17 corners,
-       the same both ways now. The fall less the working minimum spans 146 mV (-178 to -32 mV)
-       with 11 to 14 mV of hysteresis, against 235 mV before.
-     - The spread and the hysteresis inside the window; ok_trip_over_working_min and its
-       tempco row are missed at all 11 corners and pending.
+     - The supply bench and the sizing script print OK's trip points against the working
+       minimum, the same both ways. With the replica input at the quad's current density and
+       46 segments of RX, OK falls 47 to 188 mV above the working minimum (a spread of 142 mV)
+       with 10 to 13 mV of hysteresis, inside the narrowest window of 185 mV, and rises 51 mV or
+       more below 3.0 V; ok_trip_over_working_min and ok_trip_headroom and their tempco rows
+       are met at 11 corners (the same run; doc/cfdda.rst, section Power-down, OK and the
+       controller). Before, the fall lay 32 to 178 mV below the working minimum.
+     - The extracted netlist; most of the spread is VX, which follows I0 times RX over the
+       resistor corners.
    * - R40
      - The swap renames and counts both kit names, fails on any xhigh_po instance left, and
        tests/test_tempco.py plants a patch that stops renaming the generic name, which must
        fail on a netlist with one generic segment.
      - The bench reads cfdda's netlist alone, which holds the parts that the gain deck's X loop
-       needs only on the schematic; once the block is extracted the X-loop figure moves to a
-       bench on the parts.
+       and the common-mode and supply decks' tail meters need only on the schematic; once the
+       block is extracted those figures move to a bench on the parts.
    * - R41
      - Sign-off runs the block's benches in short forms, and design/cfdda/forms.py holds each
        short form to its full form at tt_27_3v3 and at the corners where its rows are worst
@@ -451,9 +459,11 @@ and the tempco bench a fourth.
        corners with the present long p-units; at W = 12 um instead of 4 um every corner fits,
        with a VX of about 1.30 V held within about 10 mV, which none of the three VX circuits
        studied comes near.
-     - Open: the project row ok_trip_over_working_min is missed and pending. The ready margin,
-       which the trip point is there for, is met on both ramps (least 56.7 us). The cause is the
-       input stage's headroom, to be taken up with the front end before its layout.
+     - Covered on the schematic since the input-headroom change (R38, R39): the quad of two
+       fingers of W = 6 um, L = 13 um and tail units of W = 8 um put the working minimum at
+       2.580 to 2.815 V, and with the replica input at the quad's current density OK falls 47 to
+       188 mV above it and rises 51 mV or more below 3.0 V. ready_after_slow_ramp reads
+       325.6 us at worst (ff_85_3v6_rclow).
    * - Under ``set ngbehavior=hsa``, which signoff sets, ngspice solves every point of a DC
        sweep from zero by gmin stepping, about 0.5 s a point in the block.
      - The difference bench reads its sweep from one staircase transient: 3 s a run instead of

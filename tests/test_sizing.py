@@ -583,6 +583,8 @@ def test_the_supply_bench_s_working_minimum_matches_a_dc_sweep():
     ramp = sizing.supply_run(c)["working_min_v"]
     tails = ("@m.xdut.xfe.xmptac.msky130_fd_pr__pfet_g5v0d10v5[id]",
              "@m.xdut.xfe.xmptbc.msky130_fd_pr__pfet_g5v0d10v5[id]")
+    # 11 points 10 mV apart about the ramp's figure, so that the sizes can move it
+    start = round(ramp, 2) - 0.05
     rows = {}
     for vcm in (0.9, 1.1):
         deck = ("* supply dc\n" + sizing.model_header(c) + f".include {sizing.NETLIST}\n"
@@ -590,11 +592,12 @@ def test_the_supply_bench_s_working_minimum_matches_a_dc_sweep():
                 f"Vcm CM 0 {vcm}\nVref REF 0 0.9\nBT2 T2 0 V = v(VDD)\nVt1 T1 0 0\nVt0 T0 0 0\n"
                 "Xdut VDD 0 CM CM CM X OUT PD T2 T1 T0 OK cfdda\n"
                 "Rf OUT X 20k\nCL OUT 0 10p\nRL OUT REF 100k\n"
-                f".control\nsave all {' '.join(tails)}\ndc Vdd 2.89 2.99 0.01\nset width=200\n"
+                f".control\nsave all {' '.join(tails)}\n"
+                f"dc Vdd {start:.2f} {start + 0.1:.2f} 0.01\nset width=200\n"
                 f"let ita = abs({tails[0]})\nlet itb = abs({tails[1]})\nprint ita itb\n"
                 ".endc\n.end\n")
         rows[vcm] = sizing.parse_table(sizing.ngspice(deck, timeout=600), 4)
-    vdd = [2.89 + 0.01 * k for k in range(11)]
+    vdd = [start + 0.01 * k for k in range(11)]
     loss = [100 * max(1 - b[2] / a[2], 1 - b[3] / a[3]) for a, b in zip(rows[0.9], rows[1.1])]
     assert len(loss) == 11
     # the highest VDD at which the loss is still past 1 %, and the next point up
@@ -602,3 +605,98 @@ def test_the_supply_bench_s_working_minimum_matches_a_dc_sweep():
     assert 0 < k < 10
     dc = vdd[k] + (loss[k] - 1.0) / (loss[k] - loss[k + 1]) * 0.01
     assert abs(ramp - dc) < 0.01, (ramp, dc)
+
+
+def trip_figures(working_min, over, hysteresis):
+    return {"working_min_v": working_min, "ok_trip_down_v": working_min + over,
+            "ok_trip_up_v": working_min + over + hysteresis}
+
+
+@pytest.mark.parametrize("hysteresis, fits", [(0.109, True), (0.111, False)])
+def test_trip_spread_fits_1_mv_under_the_window_and_misses_1_mv_over(hysteresis, fits):
+    # window 3.0 - 2.85 = 150 mV; spread 90 - 50 = 40 mV
+    figures = {"low": trip_figures(2.80, 0.050, hysteresis),
+               "high": trip_figures(2.85, 0.090, 0.010)}
+    got = sizing.trip_spread(figures)
+    assert got["spread"] == pytest.approx(0.040)
+    assert got["hysteresis"] == pytest.approx(hysteresis)
+    assert got["window"] == pytest.approx(0.150)
+    assert got["fits"] == fits and got["unjudged"] == []
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_trip_spread_takes_the_largest_and_least_in_either_order(reverse):
+    items = [("a", trip_figures(2.70, 0.120, 0.011)), ("b", trip_figures(2.78, 0.030, 0.013)),
+             ("c", trip_figures(2.60, 0.075, 0.009))]
+    got = sizing.trip_spread(dict(reversed(items) if reverse else items))
+    assert (got["least"], got["largest"], got["widest"], got["highest"]) == ("b", "a", "b", "b")
+    assert got["spread"] == pytest.approx(0.090)
+    assert got["hysteresis"] == pytest.approx(0.013)
+    assert got["window"] == pytest.approx(0.220)
+    assert got["fits"]
+
+
+@pytest.mark.parametrize("key, value", [
+    ("working_min_v", math.nan), ("ok_trip_down_v", math.inf), ("ok_trip_up_v", -math.inf),
+    ("ok_trip_up_v", None), ("ok_trip_down_v", "2.8"), ("working_min_v", True),
+])
+def test_trip_spread_misses_on_a_figure_that_is_not_finite(key, value):
+    bad = dict(trip_figures(2.70, 0.050, 0.010), **{key: value})
+    got = sizing.trip_spread({"good": trip_figures(2.70, 0.060, 0.010), "bad": bad})
+    assert not got["fits"] and got["unjudged"] == ["bad"]
+    assert math.isnan(got["spread"]) and math.isnan(got["window"])
+
+
+def test_trip_spread_misses_on_a_missing_figure_or_no_corner():
+    short = trip_figures(2.70, 0.050, 0.010)
+    del short["ok_trip_up_v"]
+    assert sizing.trip_spread({"short": short})["unjudged"] == ["short"]
+    assert not sizing.trip_spread({"short": short})["fits"]
+    assert not sizing.trip_spread({})["fits"]
+
+
+SUPPLY_OUT = """ok_trip_down_v      =  2.754912e+00
+ok_trip_up_v        =  2.765774e+00
+working_min_v       =  2.664550e+00
+tail_source_v       =  2.391519e+00
+trip_over_min_v = 9.036200e-02
+trip_headroom_v = 2.342260e-01
+vsg_high_v = 1.291519e+00
+knee_v = 2.730310e-01
+"""
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda out: out, None),
+    (lambda out: out.replace("knee_v = 2.730310e-01\n", ""), "0 lines for knee_v"),
+    (lambda out: out.replace("vsg_high_v = 1.291519e+00", "vsg_high_v = 1.29?"),
+     "cannot parse vsg_high_v"),
+    (lambda out: out.replace("2.391519e+00", "nan"), "tail_source_v = nan is not finite"),
+    (lambda out: out + "working_min_v = 2.7\n", "2 lines for working_min_v"),
+])
+def test_supply_figures_that_are_missing_or_unparsed_fail(monkeypatch, edit, message):
+    monkeypatch.setattr(sizing, "ngspice", lambda deck: edit(SUPPLY_OUT))
+    if message is None:
+        got = sizing.supply_run(corner("tt_27_3v3"))
+        assert set(got) == set(sizing.SUPPLY_FIGURES) and got["knee_v"] == 0.273031
+        return
+    with pytest.raises(sizing.SizingError, match=re.escape(message)):
+        sizing.supply_run(corner("tt_27_3v3"))
+
+
+def test_the_hand_working_minimum_matches_the_supply_bench_at_the_tail_corner():
+    """1.1 V + VSG + knee by hand against the ramp's working minimum at ss_m40_3v0; a knee
+    doubled or halved, or VSG with its sign turned, must fall past the tolerance"""
+    c = corner(sizing.TAIL_CORNER)
+    sizes = sizing.load_sizes()
+    hand = sizing.hand_tail(c, sizes, sizing.hand_i0(c, sizes)[0])["working_min"]
+    sim = sizing.supply_run(c)
+    assert hand["supply"] == pytest.approx(sizing.CM_HIGH + hand["vsg"] + hand["knee"])
+    assert not sizing.past_tolerance("working_min", hand["supply"], sim["working_min_v"]), \
+        (hand, sim)
+    for wrong in (hand["supply"] + hand["knee"], hand["supply"] - hand["knee"] / 2,
+                  hand["supply"] - 2 * hand["vsg"]):
+        assert sizing.past_tolerance("working_min", wrong, sim["working_min_v"]), wrong
+    # the bench's own parts add up
+    assert sim["vsg_high_v"] + sim["knee_v"] + sizing.CM_HIGH == \
+        pytest.approx(sim["working_min_v"], abs=1e-6)

@@ -235,7 +235,8 @@ def test_outside_signoff_it_fails(tmp_path):
 
 # the bench against sign-off at tt_27_3v3, where 2 K off the card's 25 C moves the restored
 # resistors by about -0.5 %. Each bound lies well inside a figure doubled or of the other sign:
-# the ripple reads 0.03 to 0.46 mV here and the tail loss 0.035 points.
+# the ripple reads 0.03 to 0.46 mV here, the tail loss 0.035 points and the gain error near
+# 0.3 %.
 ROWS = {
     "quiescent_current": {"relative": 0.015},
     "trim_quiescent_current": {"relative": 0.015},
@@ -249,9 +250,10 @@ ROWS = {
     "tail_loss": {"absolute": 0.01},
     "ok_trip_over_working_min": {"absolute": 0.01},
     "ok_trip_headroom": {"absolute": 0.01},
+    "gain_error": {"absolute": 0.01},
 }
-BENCHES = ["follower", "gain", "powerdown", "trim", "step", "common_mode", "supply", "tempco",
-           "tempco_supply"]
+BENCHES = ["follower", "gain", "powerdown", "trim", "step", "common_mode", "supply", "difference",
+           "tempco", "tempco_supply"]
 # the tempco bench runs the trim deck at codes 4 and 7 of 0 to 7, and the gain deck's
 # current-feedback margin at gain 8 of 2, 4 and 8
 SUBSET = {"trim_quiescent_current": [4, 7], "gain_phase_margin": [2]}
@@ -262,8 +264,9 @@ def at_nominal(tmp_path_factory):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     out = tmp_path_factory.mktemp("signoff")
+    # no samples, so that gain_error_mismatch does not run the difference deck 40 times
     run = subprocess.run(["signoff", "sim", "signoff/cfdda.toml", *BENCHES, "--schematic",
-                          "--corner", CORNER, "-j", "3", "--out", str(out)],
+                          "--corner", CORNER, "--samples", "0", "-j", "3", "--out", str(out)],
                          cwd=ROOT, capture_output=True, text=True, timeout=600)
     # a missed row exits 1 too; a void run leaves its rows without values, which the
     # comparison fails on

@@ -28,7 +28,7 @@ RL OUT REF 100k
 Vddp VDDP 0 {vdd}
 Vin1p IN1P 0 {vref}
 Xpb VDDP 0 NBP PBP PD OFFP cfdda_bias
-Xpf VDDP 0 IN1P IN2 IN3 XP4 XP ZP NBP PBP PD PTP CPTP cfdda_fe
+Xpf VDDP 0 IN1P IN2 IN3 XP4 XP ZP NBP PBP PD PTP CPTP VDDP VDDP cfdda_fe
 Xpo VDDP 0 ZP OUTP OUTP NBP PBP T2 T1 T0 OFFP cfdda_buf
 Vx XP XP4 dc 0 ac 0
 Ix 0 XP4 dc 0 ac 0

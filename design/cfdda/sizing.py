@@ -63,14 +63,23 @@ with Z held by 1 F at -200, 0 and +200 mV; the tail loss is compared at ss_m40_3
 plan's corner. Tolerances: C_A 10 %, |rx| 25 %, the X-loop gain 30 %, its crossover 25 % and
 margin 10 degrees, MP3's VDSAT 50 mV and margin 60 mV, the tail loss 40 %. The plan's own
 targets (X-loop gain above 100, margins above 45 degrees, MP3's margin positive, the tail loss
-at most 1 % at ss_m40_3v0) are printed with each figure and listed at the end when missed; they
-do not change the exit status. The plan's rule for rx (8 |rx(fc)| at most Rf/4) is printed as
-information only and is not a target: the gain-8 phase margin that it stands for is held by the
-gain bench's row gain_phase_margin, and is met while the rule is missed at every corner.
+at most 1 % and the working minimum at most 2.85 V at every corner, and OK's trip as below) are
+printed with each figure and listed at the end when missed; they do not change the exit status.
+The plan's rule for rx (8 |rx(fc)| at most Rf/4) is printed as information only and is not a
+target: the gain-8 phase margin that it stands for is held by the gain bench's row
+gain_phase_margin, and is met while the rule is missed at every corner.
 
-At every corner it also runs the supply bench's slow ramps and prints the working minimum
-(each tail within 1 % with the inputs at 1.1 V) beside the VDD where OK falls and rises, and
-whether OK's trip lies between the working minimum and 3.0 V, the plan's window.
+At every corner it also runs the supply bench's slow ramps (benches/cfdda/supply.sp). The
+working minimum, where a tail with the inputs at 1.1 V first carries 1 % less than at VREF, is
+printed as 1.1 V + VSG + knee, hand beside the bench. The hand VSG is MP3's EKV VSG at half a
+tail's current; the hand knee is VDD less the pair's source at the supply where the hand tail's
+loss reaches 1 %, the hand tail being solved at each supply tried with the units' lambda read
+there. The hand working minimum is judged within 60 mV at every corner. Beside the VDD where OK
+falls and rises it prints OK's fall less the working minimum and the hysteresis, and whether
+OK's trip lies between the working minimum and 3.0 V, the plan's window. Over the corners it
+gives the spread of that fall less the working minimum, the largest hysteresis and the
+narrowest window (3.0 V less the largest working minimum); spread plus hysteresis must fit in
+that window.
 
 Not yet printed: the off device's current at +-200 mV against the 3 sigma tail and mirror
 imbalance, and the leakage of the off transistors at ff_85_3v6.
@@ -1009,6 +1018,109 @@ def crossover(gain, start=1e3, stop=1e9, per_decade=100):
     return f_u, 180 + ph
 
 
+def fit_device(corner, d, i0, vds=1.0, vg_max=None):
+    """the EKV fit of a sizes.toml device around its own current a finger"""
+    finger = d["i0_units"] * i0 / d["fingers"]
+    return extract(corner, d["type"], d["w"], d["l"], d["series"], finger, vds=vds,
+                   vg_max=vg_max)
+
+
+def vgs_device(corner, d, p, current):
+    """a sizes.toml device's VGS (EKV) at its whole current, shared by its fingers"""
+    return hand_device(p, current / d["fingers"], corner)["vgs"]
+
+
+def tail_units(sizes):
+    """a tail's current in units of I0"""
+    count = {g[0]: g[3] for g in OFFSET_GROUPS}["tail A"]
+    return count * sizes["device"]["MPTAIL"]["i0_units"]
+
+
+def hand_tail(corner, sizes, i0):
+    """the input tails by hand at a corner: each tail's current and its cascode's source with
+    the inputs at VREF and at 1.1 V, the loss between them, and the working minimum, the supply
+    at which that loss reaches the plan's 1 %, as 1.1 V + VSG + knee (VSG the quad's, at half
+    a tail's current; knee the supply less the pair's source there)"""
+    u = ut(corner)
+    dev, casc = sizes["device"], sizes["cascode"]
+    vref = sizes["design"]["vref"]
+    quad, unit = dev["MP3"], dev["MPTAIL"]
+    p_quad, p_unit = fit_device(corner, quad, i0), fit_device(corner, unit, i0)
+    i_unit = unit["i0_units"] * i0
+    i_tail = tail_units(sizes) * i0
+
+    # CPT one diode below VDD, ten long units into the cascode MPTAC, whose EKV current
+    # holds in triode; the units' lambda against PT's diode. CPT's diode is fitted at 2 V
+    # from drain to source, near its own VSG (at 1 V its high overdrive read up to 0.1 V of
+    # VSG too many at tt), with its gate swept to 4.5 V, since three times its current needs
+    # more than VDD at 85 C. The cascode's source sits about 0.5 V below its body (VDD), and
+    # EKV's slope factor n overstates that body effect (by some 0.1 V at ss_m40_3v0), so its
+    # threshold is moved to give the kit's own n_b at 0.5 V.
+    vdd = corner["vdd"]
+    p_cp = fit_device(corner, casc["MCP"], i0, vds=2.0, vg_max=4.5)
+    p_tc = fit_device(corner, casc["MPTAC"], i0)
+    i_c = casc["MPTAC"]["i0_units"] * i0
+    nb_c = body_factor(corner, "pfet", casc["MPTAC"]["w"], casc["MPTAC"]["l"], i_c, vsb=0.5)
+    vsg_cp = vgs_device(corner, casc["MCP"], p_cp, casc["MCP"]["i0_units"] * i0)
+    vsg_pt = vgs_device(corner, unit, p_unit, i_unit)
+    vsg_quad = vgs_device(corner, quad, p_quad, i_tail / 2)
+
+    def tail_at(vcm, lam, supply=vdd):
+        ta = vcm + vsg_quad
+        vp_u = (vsg_pt - p_unit["vt0"]) / p_unit["n"]
+
+        def units(tca):
+            vsd = supply - tca
+            reverse = 1 - ekv_f((vp_u - vsd) / u) / ekv_f(vp_u / u)
+            return i_tail * reverse * (1 + lam * vsd) / (1 + lam * vsg_pt)
+
+        def cascode(tca):
+            vs = supply - tca
+            vp = (vsg_cp - p_tc["vt0"] + (p_tc["n"] - nb_c) * vs) / p_tc["n"]
+            return p_tc["is"] * (ekv_f((vp - vs) / u) - ekv_f((vp - (supply - ta)) / u))
+
+        lo, hi = ta, supply
+        for _ in range(100):
+            mid = (lo + hi) / 2
+            if cascode(mid) > units(mid):
+                hi = mid
+            else:
+                lo = mid
+        return {"ta": ta, "tca": lo, "current": units(lo)}
+
+    # the units sit near their knee, where they conduct about twice what lambda from 1 V to
+    # 2 V says (ss_m40_3v0), so lambda is read again between the two drain voltages found
+    levels = (vref, CM_HIGH)
+
+    def loss_at(supply):
+        found = {vcm: tail_at(vcm, p_unit["lambda"], supply) for vcm in levels}
+        vsd = sorted(supply - found[vcm]["tca"] for vcm in levels)
+        if vsd[1] - vsd[0] < 1e-3:
+            vsd[1] = vsd[0] + 1e-3
+        lam = lambda_at(corner, "pfet", unit["w"], unit["l"], unit["series"], vsg_pt, *vsd)
+        tails = {vcm: tail_at(vcm, lam, supply) for vcm in levels}
+        return 1 - tails[CM_HIGH]["current"] / tails[vref]["current"], tails, lam
+
+    loss, tails, lam_u = loss_at(vdd)
+
+    # working minimum: the loss falls as the supply rises. Lambda is read at each supply
+    # tried, since the corner's own lambda put the knee some 75 mV low at every corner.
+    ta = tails[CM_HIGH]["ta"]
+    lo, hi = ta + 0.1, ta + 1.0
+    if loss_at(lo)[0] < TARGET["loss"] or loss_at(hi)[0] > TARGET["loss"]:
+        raise SizingError(f"{corner['name']}: the hand tail's loss does not cross "
+                          f"{TARGET['loss'] * 100:g} % between {lo:.2f} and {hi:.2f} V")
+    for _ in range(12):
+        mid = (lo + hi) / 2
+        if loss_at(mid)[0] > TARGET["loss"]:
+            lo = mid
+        else:
+            hi = mid
+    supply_min = (lo + hi) / 2
+    return {"tails": tails, "loss": loss, "v_cpt": vdd - vsg_cp, "nb_c": nb_c, "lam_u": lam_u,
+            "working_min": {"supply": supply_min, "vsg": ta - CM_HIGH, "knee": supply_min - ta}}
+
+
 def hand_front_end(corner, sizes, i0, run):
     """the hand figures of the front end at a corner: node A and X capacitances from the
     kit's values in run (corner_run), and the rest from the EKV fits and lambda"""
@@ -1018,16 +1130,14 @@ def hand_front_end(corner, sizes, i0, run):
     rf = design["rf_kohm"] * 1e3
 
     def fit(d, vds=1.0, vg_max=None):
-        finger = d["i0_units"] * i0 / d["fingers"]
-        return extract(corner, d["type"], d["w"], d["l"], d["series"], finger, vds=vds,
-                       vg_max=vg_max)
+        return fit_device(corner, d, i0, vds, vg_max)
 
     def gm_of(d, p, current):
         """gm of the device (all its fingers) at its whole current"""
         return d["fingers"] * hand_device(p, current / d["fingers"], corner)["gm"]
 
     def vgs_of(d, p, current):
-        return hand_device(p, current / d["fingers"], corner)["vgs"]
+        return vgs_device(corner, d, p, current)
 
     quad, mn6, mn7, unit = dev["MP3"], dev["MN6"], dev["MN7"], dev["MPTAIL"]
     p_quad, p_mn6, p_mn7, p_unit = fit(quad), fit(mn6), fit(mn7), fit(unit)
@@ -1113,65 +1223,20 @@ def hand_front_end(corner, sizes, i0, run):
     ugf1, pm1 = crossover(lambda f: loop_gain(f, model))
     ugf8, pm8 = crossover(lambda f: loop_gain(f, model, GAIN8_RG))
 
-    # tail: CPT one diode below VDD, ten long units into the cascode MPTAC, whose EKV current
-    # holds in triode; the units' lambda against PT's diode. CPT's diode is fitted at 2 V
-    # from drain to source, near its own VSG (at 1 V its high overdrive read up to 0.1 V of
-    # VSG too many at tt), with its gate swept to 4.5 V, since three times its current needs
-    # more than VDD at 85 C. The cascode's source sits about 0.5 V below its body (VDD), and
-    # EKV's slope factor n overstates that body effect (by some 0.1 V at ss_m40_3v0), so its
-    # threshold is moved to give the kit's own n_b at 0.5 V.
-    vdd = corner["vdd"]
-    p_cp, p_tc = fit(casc["MCP"], vds=2.0, vg_max=4.5), fit(casc["MPTAC"])
-    i_c = casc["MPTAC"]["i0_units"] * i0
-    nb_c = body_factor(corner, "pfet", casc["MPTAC"]["w"], casc["MPTAC"]["l"], i_c, vsb=0.5)
-    v_cpt = vdd - vgs_of(casc["MCP"], p_cp, casc["MCP"]["i0_units"] * i0)
-    vsg_pt = vgs_of(unit, p_unit, i_unit)
-
-    def tail_at(vcm, lam):
-        ta = vcm + vgs_of(quad, p_quad, i_tail / 2)
-        vp_u = (vsg_pt - p_unit["vt0"]) / p_unit["n"]
-
-        def units(tca):
-            vsd = vdd - tca
-            reverse = 1 - ekv_f((vp_u - vsd) / u) / ekv_f(vp_u / u)
-            return i_tail * reverse * (1 + lam * vsd) / (1 + lam * vsg_pt)
-
-        def cascode(tca):
-            vs = vdd - tca
-            vp = ((vdd - v_cpt) - p_tc["vt0"] + (p_tc["n"] - nb_c) * vs) / p_tc["n"]
-            return p_tc["is"] * (ekv_f((vp - vs) / u) - ekv_f((vp - (vdd - ta)) / u))
-
-        lo, hi = ta, vdd
-        for _ in range(100):
-            mid = (lo + hi) / 2
-            if cascode(mid) > units(mid):
-                hi = mid
-            else:
-                lo = mid
-        return {"ta": ta, "tca": lo, "current": units(lo)}
-
-    # the units sit near their knee, where they conduct about twice what lambda from 1 V to
-    # 2 V says (ss_m40_3v0), so lambda is read again between the two drain voltages found
-    levels = (design["vref"], CM_HIGH)
-    tails = {vcm: tail_at(vcm, p_unit["lambda"]) for vcm in levels}
-    vsd = sorted(vdd - tails[vcm]["tca"] for vcm in levels)
-    if vsd[1] - vsd[0] < 1e-3:
-        vsd[1] = vsd[0] + 1e-3
-    lam_u = lambda_at(corner, "pfet", unit["w"], unit["l"], unit["series"], vsg_pt, *vsd)
-    tails = {vcm: tail_at(vcm, lam_u) for vcm in levels}
-    loss = 1 - tails[CM_HIGH]["current"] / tails[design["vref"]]["current"]
+    tail = hand_tail(corner, sizes, i0)
 
     # MP3 with IN3 at 0.7 V: node A at MN7's VGS, TB one VSG above IN3; EKV VDSAT
     vtb = CM_LOW + vsg3
     h3 = hand_device(p_quad, i3_rest / quad["fingers"], corner)
     vdsat = h3["vdsat"]
-    return {"ca": c_a, "cx": c_x, "c_atb": c_atb, "fc": fc, "nb_c": nb_c, "lam_u": lam_u,
+    return {"ca": c_a, "cx": c_x, "c_atb": c_atb, "fc": fc,
             "levels": {"va": va, "v_cn": v_cn, "v_m6": v_m6, "lam3": lam3, "lam_s": lam_s,
                        "lam_c": lam_c, "r_up": rest["r_up"], "r_down": rest["r_down"]},
             "gm_in": rest["gm_in"], "gm7": gm7, "ic7": h7["ic"],
             "square7": h7["gm_sq"] / h7["gm"], "ra": rest["ra"], "rx": rx, "gain": gain,
-            "ugf": {1: ugf1, 8: ugf8}, "pm": {1: pm1, 8: pm8}, "model": model, "tails": tails,
-            "loss": loss, "v_cpt": v_cpt,
+            "ugf": {1: ugf1, 8: ugf8}, "pm": {1: pm1, 8: pm8}, "model": model,
+            "tails": tail["tails"], "loss": tail["loss"], "v_cpt": tail["v_cpt"],
+            "nb_c": tail["nb_c"], "lam_u": tail["lam_u"], "working_min": tail["working_min"],
             "mp3": {"va": va, "vtb": vtb, "vds": vtb - va, "vdsat": vdsat,
                     "margin": vtb - va - vdsat - MP3_MARGIN, "ic": h3["ic"]}}
 
@@ -1229,7 +1294,7 @@ def loop_check(corner, fc, vref=0.9, rf=20e3):
                 f"Vdd VDD 0 {{vdd}}\nVpd PD 0 0\nVin IN 0 {vref}\nVref REF 0 {vref}\n"
                 "Vt2 T2 0 {vdd}\nVt1 T1 0 0\nVt0 T0 0 0\n"
                 "Xpb VDD 0 NB PB PD OFF cfdda_bias\n"
-                "Xpf VDD 0 IN REF REF X4 X Z NB PB PD PT CPT cfdda_fe\n"
+                "Xpf VDD 0 IN REF REF X4 X Z NB PB PD PT CPT VDD VDD cfdda_fe\n"
                 "Xpo VDD 0 Z OUT OUT NB PB T2 T1 T0 OFF cfdda_buf\n"
                 "Vx X X4 dc 0 ac 0\nIx 0 X4 dc 0 ac 0\nIrx 0 X dc 0 ac 0\n"
                 f"Rf OUT X {rf:g}\nRg X REF 1e12\nCL OUT 0 {RF_LOAD['cl']:g}\n"
@@ -1258,12 +1323,13 @@ def compare(hand, sim, tol=TOL):
 
 # hand against ngspice: the tolerance of each new figure, relative or in its own unit
 CHECK_TOL = {"ca": 0.10, "rx": 0.25, "gain": 0.30, "ugf": 0.25, "pm": 10.0, "loss": 0.40,
-             "vdsat": 0.050, "margin": 0.060, "offset": 0.35, "slope": 0.05}
+             "vdsat": 0.050, "margin": 0.060, "offset": 0.35, "slope": 0.05,
+             "working_min": 0.060}
 RELATIVE = {"ca", "rx", "gain", "ugf", "loss", "offset", "slope"}
 CHECK_CORNER = "tt_27_3v3"
 TAIL_CORNER = "ss_m40_3v0"
 # the plan's targets, printed with each figure
-TARGET = {"gain": 100.0, "pm": 45.0, "loss": 0.01}
+TARGET = {"gain": 100.0, "pm": 45.0, "loss": 0.01, "working_min": 2.85}
 # the plan's rule of 8 |rx(fc)| at most a quarter of Rf, information only
 RX_RULE_SHARE = 0.25
 RX_RULE_GAIN = 8
@@ -1304,7 +1370,8 @@ def i0_past_tolerance(hand, sim):
 
 
 SUPPLY_DECK = os.path.join(ROOT, "benches", "cfdda", "supply.sp")
-SUPPLY_FIGURES = ["working_min_v", "ok_trip_down_v", "ok_trip_up_v"]
+SUPPLY_FIGURES = ["working_min_v", "ok_trip_down_v", "ok_trip_up_v", "vsg_high_v", "knee_v",
+                  "tail_source_v"]
 TRIP_CEILING = 3.0                      # V, the plan's highest trip point
 
 
@@ -1327,6 +1394,36 @@ def trip_window(working_min, trip_down, trip_up, ceiling=TRIP_CEILING):
     if trip_up > ceiling:
         missed.append(f"rises {(trip_up - ceiling) * 1e3:.0f} mV above {ceiling:g} V")
     return missed
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) \
+        and math.isfinite(value)
+
+
+def trip_spread(figures, ceiling=TRIP_CEILING):
+    """OK's trip against the working minimum over the corners, from each corner's
+    working_min_v, ok_trip_down_v and ok_trip_up_v (a dict by corner name): the spread of
+    trip_down - working_min (largest less least), the largest hysteresis trip_up - trip_down,
+    the narrowest window (ceiling less the largest working minimum), whether spread plus
+    hysteresis fits in that window, and the corners where each was found. A corner whose
+    figures are missing or not finite is listed in unjudged and nothing fits, nor does an
+    empty set of corners."""
+    keys = ("working_min_v", "ok_trip_down_v", "ok_trip_up_v")
+    unjudged = [name for name, v in figures.items() if not all(finite(v.get(k)) for k in keys)]
+    if unjudged or not figures:
+        return {"spread": math.nan, "hysteresis": math.nan, "window": math.nan, "fits": False,
+                "unjudged": unjudged}
+    over = {name: v["ok_trip_down_v"] - v["working_min_v"] for name, v in figures.items()}
+    hysteresis = {name: v["ok_trip_up_v"] - v["ok_trip_down_v"] for name, v in figures.items()}
+    least, largest = min(over, key=over.get), max(over, key=over.get)
+    widest = max(hysteresis, key=hysteresis.get)
+    highest = max(figures, key=lambda name: figures[name]["working_min_v"])
+    spread = over[largest] - over[least]
+    window = ceiling - figures[highest]["working_min_v"]
+    return {"spread": spread, "hysteresis": hysteresis[widest], "window": window,
+            "fits": spread + hysteresis[widest] <= window, "unjudged": [],
+            "least": least, "largest": largest, "widest": widest, "highest": highest}
 
 
 def temperature_pairs(corners):
@@ -1525,18 +1622,17 @@ def main(argv=None):
 
         vref = sizes["design"]["vref"]
         print(f"\ntail current lost at a {CM_HIGH} V input common mode against VREF, hand "
-              f"against ngspice .op (the plan's row: {TARGET['loss'] * 100:.0f} % at "
-              f"{TAIL_CORNER})")
+              f"against ngspice .op (the plan's row, tail_loss: at most "
+              f"{TARGET['loss'] * 100:.0f} % at every corner)")
         print(f"{'corner':20} {'CPT':>6} {'TCA hand':>13} {'ngspice':>13} {'loss hand':>9} "
               f"{'ngspice':>8}  note")
         for name in names:
             f, rn = res[name]["fe"], res[name]["run"]
             t = f["tails"]
             notes = []
-            if rn["tail_loss"] > TARGET["loss"]:
+            if not rn["tail_loss"] <= TARGET["loss"]:
                 notes.append(f"over {TARGET['loss'] * 100:.0f} %")
-                if name == TAIL_CORNER:
-                    misses.append(f"{name}: tail loss {rn['tail_loss'] * 100:.2f} %")
+                misses.append(f"{name}: tail loss {rn['tail_loss'] * 100:.2f} %")
             # a relative error means little on a loss under 0.1 %
             if rn["tail_loss"] >= 1e-3 and past_tolerance("loss", f["loss"], rn["tail_loss"]):
                 notes.append(f"hand off by {(f['loss'] / rn['tail_loss'] - 1) * 100:+.0f} %")
@@ -1660,18 +1756,62 @@ def main(argv=None):
                           f"{s['vds'] - s['vdsat']:9.3f}  {'; '.join(notes)}")
             print(f"\ntolerances: ID {TOL['id'] * 100:.0f} %, VGS {TOL['vgs'] * 1e3:.0f} mV, "
                   f"gm {TOL['gm'] * 100:.0f} %; {failed_op} devices past them")
-        print(f"\nworking minimum (VDD where a tail, inputs at {CM_HIGH} V, loses "
-              f"{TARGET['loss'] * 100:.0f} % against VREF) and OK's trip point, from ngspice on "
-              f"slow ramps (benches/cfdda/supply.sp); the window is [working minimum, "
-              f"{TRIP_CEILING:g} V]")
-        print(f"{'corner':20} {'minimum':>8} {'OK falls':>8} {'OK rises':>8}  window")
+        print(f"\nworking minimum (V), the VDD where a tail with the inputs at {CM_HIGH} V loses "
+              f"{TARGET['loss'] * 100:.0f} % against VREF, as {CM_HIGH} V + VSG + knee: hand "
+              "against ngspice (benches/cfdda/supply.sp, this run, on its slow ramp down)")
+        print(f"hand VSG: MP3's EKV VSG at half a tail ({tail_units(sizes) / 2:g} I0, its "
+              "rest current), source on body, 1 V source to drain; hand knee: VDD less the "
+              f"pair's source where the hand tail's loss reaches {TARGET['loss'] * 100:.0f} %, "
+              "the units' lambda read at their own VSD; ngspice: the larger pair's VSG and "
+              "that pair's knee")
+        print(f"tolerance {CHECK_TOL['working_min'] * 1e3:.0f} mV on the minimum; plan: at most "
+              f"{TARGET['working_min']:g} V at every corner (ngspice)")
+        print(f"{'corner':20} {'minimum':>11} {'error':>7} {'VSG':>11} {'knee':>11}  check  plan")
+        worst_min, min_bad = 0.0, []
+        for name in names:
+            h, s = res[name]["fe"]["working_min"], res[name]["supply"]
+            err = h["supply"] - s["working_min_v"]
+            worst_min = max(worst_min, abs(err))
+            bad = past_tolerance("working_min", h["supply"], s["working_min_v"])
+            if bad:
+                min_bad.append(name)
+            met = s["working_min_v"] <= TARGET["working_min"]
+            if not met:
+                misses.append(f"{name}: working minimum {s['working_min_v']:.3f} V")
+            print(f"{name:20} {h['supply']:5.3f}/{s['working_min_v']:5.3f} {err * 1e3:+5.0f}mV "
+                  f"{h['vsg']:5.3f}/{s['vsg_high_v']:5.3f} {h['knee']:5.3f}/{s['knee_v']:5.3f}  "
+                  f"{'PAST TOLERANCE' if bad else 'ok':5}  {'meets' if met else 'MISSES'}")
+        print(f"worst working-minimum error {worst_min * 1e3:.0f} mV")
+
+        print(f"\nOK's trip point against the working minimum, from ngspice on slow ramps "
+              f"(benches/cfdda/supply.sp); the window is [working minimum, {TRIP_CEILING:g} V]")
+        print(f"{'corner':20} {'minimum':>8} {'OK falls':>8} {'OK rises':>8} {'falls-min':>9} "
+              f"{'hysteresis':>10}  window")
         for name in names:
             v = res[name]["supply"]
             missed = trip_window(v["working_min_v"], v["ok_trip_down_v"], v["ok_trip_up_v"])
             if missed:
                 misses.append(f"{name}: OK trip " + ", ".join(missed))
             print(f"{name:20} {v['working_min_v']:8.3f} {v['ok_trip_down_v']:8.3f} "
-                  f"{v['ok_trip_up_v']:8.3f}  {'; '.join(missed) or 'inside'}")
+                  f"{v['ok_trip_up_v']:8.3f} "
+                  f"{(v['ok_trip_down_v'] - v['working_min_v']) * 1e3:7.0f}mV "
+                  f"{(v['ok_trip_up_v'] - v['ok_trip_down_v']) * 1e3:8.0f}mV  "
+                  f"{'; '.join(missed) or 'inside'}")
+        trip = trip_spread({name: res[name]["supply"] for name in names})
+        if trip["unjudged"]:
+            print("OK's trip over the corners: no figures at " + ", ".join(trip["unjudged"]))
+            misses.append("OK trip over the corners: unjudged")
+        else:
+            print(f"falls-min spread {trip['spread'] * 1e3:.0f} mV ({trip['least']} to "
+                  f"{trip['largest']}), largest hysteresis {trip['hysteresis'] * 1e3:.0f} mV "
+                  f"({trip['widest']}), narrowest window {trip['window'] * 1e3:.0f} mV "
+                  f"({TRIP_CEILING:g} V less {trip['highest']}'s minimum)")
+            total = (trip["spread"] + trip["hysteresis"]) * 1e3
+            print(f"spread + hysteresis {total:.0f} mV "
+                  f"{'fits' if trip['fits'] else 'DOES NOT FIT'} in {trip['window'] * 1e3:.0f} mV")
+            if not trip["fits"]:
+                misses.append(f"OK trip: spread + hysteresis {total:.0f} mV past the "
+                              f"{trip['window'] * 1e3:.0f} mV window")
 
         print("\nplan targets missed: " + ("; ".join(misses) if misses else "none"))
         if i0_bad:
@@ -1686,6 +1826,10 @@ def main(argv=None):
             return 1
         if failed_op:
             print("FAIL: operating point past tolerance")
+            return 1
+        if min_bad:
+            print(f"FAIL: working minimum off by {worst_min * 1e3:.0f} mV at worst (tolerance "
+                  f"{CHECK_TOL['working_min'] * 1e3:.0f} mV), at {', '.join(min_bad)}")
             return 1
         if failed:
             print(f"FAIL: {failed} new figures past their tolerance against ngspice")

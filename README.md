@@ -70,7 +70,7 @@ common-mode, buffer, offset, swing and trim benches hold the rows quiescent_curr
 follower_bandwidth, phase_margin, gain_error, gain_phase_margin, swing_high, swing_low and
 the project's rows x_loop_margin, buffer_phase_margin, slew_branch_ripple, slew_vs_hand,
 falling_edge_faster, trim_phase_margin and trim_quiescent_current at all 17 corners (or the
-corners the row names), tail_loss at ss_m40_3v0, and offset_3sigma and the project's
+corners the row names), tail_loss, and offset_3sigma and the project's
 gain_error_mismatch under 40 mismatch samples at tt_27_3v3, ss_m40_3v0 and ff_85_3v6
 (doc/cfdda.rst). The bias reference adds a CTAT current to its PTAT one, so that I0 moves by
 1.15 times between -40 C and 85 C instead of 1.57 (doc/cfdda.rst, section Bias reference).
@@ -78,17 +78,18 @@ Its resistors and the OK detector's are res_high_po, because ngspice holds the k
 flat over temperature: the tempco bench (benches/cfdda/tempco.py) reruns the figures that
 xhigh_po's temperature coefficient moves, with the coefficient written into a run-time copy of
 the kit's subcircuit, and its rows hold them to the sign-off limits at 17 corners. The block
-has no xhigh_po left, so both ways read the same; tempco_tail_loss (1.79 % at
-ss_m40_3v0_rclow) and tempco_ok_trip_over_working_min are missed (section Resistor temperature
-coefficients).
+has no xhigh_po left, so both ways read the same (section Resistor temperature coefficients).
+The quad and the tail units are sized for headroom at 3.0 V: the working minimum, the lowest
+VDD at which each tail keeps within 1 % of its current with the inputs at 1.1 V, is 2.58 to
+2.82 V (doc/cfdda.rst, section Input headroom).
 The faults quad_device_shrunk and isb_source_widened are caught on the schematic. The stretch
 row trim_tracking is missed (section Trim codes). The controller design/cfdda/cfdda_ctrl.v
 runs inside ngspice in the powerdown, powerup and trim_step benches, which hold
 powerdown_current, wake_time and the project's rows ready_after_settled, ready_after_slow_ramp
 and trim_code_step at all 17 corners, and the supply bench holds the project's row
-ok_trip_headroom; the faults reference_stuck and ctrl_code_jumps are caught. OK's trip point
-falls below the working minimum at all 11 corners, so the project's row
-ok_trip_over_working_min is missed (doc/cfdda.rst, section Power-down, OK and the controller).
+ok_trip_headroom and ok_trip_over_working_min, with OK's trip between the working minimum and
+3.0 V at all 11 corners (doc/cfdda.rst, section Power-down, OK and the controller); the faults
+reference_stuck and ctrl_code_jumps are caught.
 The block is not laid out, and the sizing script does not yet print the off device's current
 at ±200 mV or the leakage of the off devices, so `signoff run signoff/cfdda.toml` ends SIGNOFF
 OPEN, with every row, cell and fault of its specification that is not built or not met on
