@@ -1330,7 +1330,8 @@ change both benches read the cascodes by name, and the row was judged at ss_m40_
 section Input headroom: the loss is 0.263 % at worst (ss_m40_3v0_rclow, 2.9416 uA at VREF and
 2.9338 uA at 1.1 V), 0.206 % at ss_85_3v0 and 0.179 % at ss_m40_3v0, and at most 0.005 % at
 the 3.3 V and 3.6 V corners. Before, it read 1.79 % at ss_m40_3v0_rclow, 1.16 % at ss_85_3v0
-and 0.68 % at ss_m40_3v0 (the CI run of commit f9a1312).
+and 0.68 % at ss_m40_3v0 (``signoff run signoff/cfdda.toml --only spec`` on a copy of commit
+f477d1f, whose tempco bench read the tail loss at 17 corners).
 
 Input headroom
 --------------
@@ -1364,7 +1365,7 @@ the tail loss the largest over 17.
      - tail loss (%)
      - gain_error_mismatch (%)
    * - commit f9a1312: quad 4/20, units W = 4 um
-     - 3.036, ss_m40_3v0_rclow
+     - 3.034, ss_m40_3v0_rclow
      - 1.79
      - 1.54
    * - the tail cascodes left out
@@ -1404,8 +1405,8 @@ the tail loss the largest over 17.
      - 0.26
      - 2.25
 
-The cascode costs almost nothing: without it the units' own output conductance loses most of
-the 1 % as TA rises by 0.2 V. Wider units lower their VDSAT at the same L, and their current
+Leaving the cascodes out gained only 13 mV, and the tail loss still read 1.42 %, so the
+cascode was not what set the minimum. Wider units lower their VDSAT at the same L, and their current
 mismatch stays about the same, since in strong inversion it goes with 1/L; past W = 12 um the
 gain is small. The quad's W/L is the larger lever: two fingers of W = 6 um, L = 13 um (about
 the same gate area, so the same offset) take 0.14 V off the VSG at ss_m40_3v0_rclow, and the
@@ -3360,6 +3361,8 @@ tests/test_forms.py). The tolerances:
 same copy of the tree (2026-12-26): 111 values compared, none past its tolerance. The short and
 full forms of the difference bench were also run under 40 mismatch samples at ss_m40_3v0
 (above).
+``make forms`` on the fresh clone of commit 26babac, with the worst corners of its CI sign-off
+run (section Input headroom's front end), compared 111 values again, none past its tolerance.
 
 ==========  =================  =================  ===========  ===========  ==========  =========
 bench       corner             figure             short        full         difference  tolerance
@@ -3575,3 +3578,11 @@ powerup 72 s, trim_step 51 s, offset 85 s. The twenty xhigh_po segments that wen
 subcircuits with a voltage-dependent body, which ngspice evaluates at every step (section Bias
 reference), while res_high_po's body is a plain resistor; the machine's own spread between runs
 is about a tenth.
+
+With the front end of section Input headroom, the tail-loss row at 17 corners and the
+difference deck in the tempco bench, ``.ci/run`` on a fresh clone of commit 26babac, pinned the
+same way, was green in 1474 s: make 18 s, pytest 125 s, check-layout 4 s, the sizing script
+159 s (its hand working minimum adds about fifteen short ngspice runs a corner), the library's
+sign-off 262 s and the block's 905 s (spec 779 s, faults 126 s), inside the plan's 20 minutes.
+The library's sign-off, which the change does not touch, took 14 % longer than in the run
+above, so part of the rise is the machine's.

@@ -425,9 +425,11 @@ The plan's review of its step 4 sections lists R37 to R41. Their state in the pr
        commit cb6c81a (1388 s in all), 2026-12-26, against 1783 s for commit ebe5c96. With the
        tempco benches (389 s of run time) and the reference on res_high_po, which made the
        other decks about a quarter faster, it took 814 s in ``.ci/run`` on a fresh clone of
-       commit f9a1312 pinned to two cores (1291 s in all), 2026-12-26.
-     - The tail-loss row at 17 corners adds to the run; the plan's 20 minutes on two cores
-       holds it. Extraction and the parts' own sign-off add more in step 5.
+       commit f9a1312 pinned to two cores (1291 s in all), 2026-12-26. With the tail-loss row at 17
+       corners, the front end of the input-headroom change and the difference deck in the
+       tempco bench it took 905 s on a fresh clone of commit 26babac (1474 s in all, with the
+       library's unchanged sign-off 14 % slower than in the run before).
+     - Extraction and the parts' own sign-off add more in step 5.
 
 Findings of step 4
 ------------------
