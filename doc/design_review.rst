@@ -61,7 +61,7 @@ The document Design review of the plan records one review of the architecture pl
      - low
      - At ss, -40 C and 3.0 V the tail had about 0 V of margin with a 1.2 V input (VSG 1.38 V against a tail knee of about 0.4 V at gm/Id 5). In addition, 200 mV of differential input steers about 86 % of a tail, not less than 60 %.
      - VREF is lowered to 0.9 V, which puts the inputs at 0.7 V to 1.1 V. The sizing script checks that each tail loses at most 1 % of its current at the top of that range, and prints the X-loop gain at ±200 mV.
-     - Covered in part: the common-mode bench and the project row tail_loss at 17 corners, 0.263 % at worst (ss_m40_3v0_rclow) on the schematic since the quad of two fingers of W = 6 um, L = 13 um and tail units of W = 8 um (doc/cfdda.rst, section Input headroom; ``signoff run signoff/cfdda.toml --only spec`` on a copy of that change's working tree, 2026-12-26). Before, the quad of W = 4 um, L = 20 um took 1.575 V of VSG at ss_m40_3v0_rclow and the loss read 1.79 % there, with the row judged at ss_m40_3v0 alone (0.68 %). The sizing script prints the X-loop gain at ±200 mV at 17 corners, least 132 (ff_85_3v6_rchigh, +200 mV, before that change), held against ngspice at tt_27_3v3 within 30 %.
+     - Covered in part: the common-mode bench and the project row tail_loss at 17 corners, 0.263 % at worst (ss_m40_3v0_rclow) on the schematic since the quad of two fingers of W = 6 um, L = 13 um and tail units of W = 8 um (doc/cfdda.rst, section Input headroom; ``signoff run signoff/cfdda.toml --only spec`` on a copy of that change's working tree, 2026-12-26). Before, the quad of W = 4 um, L = 20 um took 1.575 V of VSG at ss_m40_3v0_rclow and the loss read 1.79 % there, with the row judged at ss_m40_3v0 alone (0.68 %). The sizing script prints the X-loop gain at ±200 mV at 17 corners, least 135 (ff_85_3v6_rchigh, +200 mV; 132 before that change; ``make sizing`` on the change's working tree, 2026-12-26), held against ngspice at tt_27_3v3 within 30 %.
 
 Cases from the second review
 ----------------------------
