@@ -202,7 +202,8 @@ def test_a_copy_that_keeps_the_generic_name_fails(tmp_path):
     shutil.copy(SCRIPT, copy / "benches" / "cfdda" / "tempco.py")
     shutil.copy(ROOT / "design" / "cfdda" / "mcstats.py", copy / "design" / "cfdda")
     assert "deliberate test bug" in GENERIC_KEPT.read_text().splitlines()[0].lower()
-    patched = subprocess.run(["patch", "-p1", "-i", str(GENERIC_KEPT)], cwd=copy,
+    # no fuzz, so that a patch gone stale against the script fails here
+    patched = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(GENERIC_KEPT)], cwd=copy,
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     script = copy / "benches" / "cfdda" / "tempco.py"
