@@ -18,18 +18,22 @@ the OK detector ``cfdda_ok``, and beside it the controller design/cfdda/cfdda_ct
 Verilog. Fourteen benches in benches/cfdda/ run it on the schematic at all 17 corners: follower,
 gain, difference, step, common mode, the buffer alone, swing, supply rejection, trim codes,
 power-down, power-up, trim steps and supply ramps, and the offset bench under mismatch (the
-difference bench too, for gain_error_mismatch); the power-down, power-up and trim-step benches
+difference bench too, for gain_error_mismatch); the bench ok_mismatch reads OK under mismatch
+at nine corners; the power-down, power-up and trim-step benches
 run the controller inside ngspice (section Power-down, OK and the controller). The tempco
 bench reruns eight of them with the kit's xhigh_po temperature coefficient written back in
 (section Resistor temperature coefficients). Sign-off runs
 the benches in short forms, with shorter holds and coarser time steps where the figures do not
 move (section Sign-off time). The sizing script
 design/cfdda/sizing.py checks its hand sizes against ngspice. Every row that those benches
-measure is met on the schematic except the stretch row trim_tracking (section Trim codes).
+measure is met on the schematic except the stretch row trim_tracking (section Trim codes) and
+the project's row ok_under_mismatch, which is missed (section Power-down, OK and the
+controller).
 The front end's quad and tail units were resized for headroom at 3.0 V, which brought the
-working minimum under 2.85 V at every corner and OK's trip into its window (section Input
-headroom), and falling_edge_faster is met since the flatter bias reference (sections Bias
-reference and Slew). None of the parts is laid out, so the cells are listed with
+working minimum under 2.85 V at every corner and OK's trip into its window on nominal devices
+(section Input headroom; under mismatch it does not fit at every corner), and
+falling_edge_faster is met since the flatter bias reference (sections Bias reference and
+Slew). None of the parts is laid out, so the cells are listed with
 ``layout = ""`` in signoff/cfdda.toml, signoff notes them as not laid out, and each row is
 judged on the schematic as its item ROW/schematic while the row itself stays pending for the
 extracted netlist. The hand-over views (symbol, LEF, Verilog-A model, datasheet) and the
@@ -116,8 +120,8 @@ the cold end. NB and PB feed every unit source of the block, so an n-unit or a p
 I0, the sum. The first version of the branch used xhigh_po for RB and RC (one and seventeen
 segments of 82 um); ngspice holds that model flat over temperature, and the silicon's would
 not, so both resistors are now res_high_po (section Resistor temperature coefficients below).
-design/cfdda/chains.py writes RB, RC and the OK detector's RX into the netlist as chains of
-segments from design/cfdda/sizes.toml.
+design/cfdda/chains.py writes RB and RC into the netlist as chains of segments from
+design/cfdda/sizes.toml.
 
 The branch's own loop (VC, MCT1, GC, MCT2, VC) has GC as its high-impedance node, and MCTC, an
 nfet of W = L = 10 um used as a capacitor (about 0.28 pF), compensates it. Without MCTC the loop
@@ -416,10 +420,11 @@ bench, against ``signoff run signoff/cfdda.toml --only spec`` on a copy of the s
 
 **The change.** RB and RC are now res_high_po, whose body is an ordinary model resistor, so
 ngspice applies its card's tc1 = 0.514e-3 and tc2 = 1.22e-6 (about 30 C). The OK detector's
-resistor RX is res_high_po too, so the block holds no xhigh_po at all, and the sign-off run and
-the run with the coefficient are one simulation. res_high_po is 325 ohm/sq against 2000, so
-the three chains take 144 segments of W = 0.69 um and L = 122 um, 17.6 mm of poly, against
-8.5 mm of xhigh_po before (1.5 mm in the reference and 7.1 mm in the detector). Three versions
+resistor RX became res_high_po too, and since its VX became an n-diode (section Power-down, OK
+and the controller) the detector holds no resistor. The block holds no xhigh_po at all, so the
+sign-off run and the run with the coefficient are one simulation. res_high_po is 325 ohm/sq
+against 2000, so RB and RC take 105 segments of W = 0.69 um and L = 122 um, 12.8 mm of poly,
+against 1.5 mm of xhigh_po before. Three versions
 were run through the spec group (``signoff run signoff/cfdda.toml --only spec`` on copies of
 the tree, 2026-12-26):
 
@@ -1534,8 +1539,8 @@ quad, whose VSG was higher (``make sizing`` on the working tree of this change, 
 The sizing script also prints the working minimum by hand as 1.1 V plus the quad's EKV VSG plus
 the knee at which the hand tail loses 1 %, beside the supply bench's figures, and holds it
 within 60 mV: it reads 8 to 28 mV high, most of it the hand VSG. Below that it prints OK's fall
-less the working minimum at 17 corners and checks that the spread and the hysteresis fit the
-narrowest window.
+less the working minimum at 17 corners on nominal devices and checks that the spread and the gap
+between the rise and the fall fit the narrowest window.
 
 Sizing script
 -------------
@@ -2422,8 +2427,7 @@ Miller capacitor, a resistor on node A, a garbled overlap value and a sizes file
 cascodes. It also checks that the one-deck injections agree with one run for each group.
 
 Not yet in the script: the off device's current at ±200 mV against the 3σ tail and mirror
-imbalance, the OK detector's trip point against the working minimum, and the leakage of the
-off transistors at ff_85_3v6.
+imbalance, and the leakage of the off transistors at ff_85_3v6.
 
 Slew
 ----
@@ -2857,228 +2861,39 @@ Verilator starts every flop at 0 until the reset edge, so the benches hold PD hi
 over the first microsecond.
 
 **OK detector** (subcircuit ``cfdda_ok``, in cfdda.spice). A replica of one input finger and of
-its tail runs at about I0/7: the tail is a long p-unit narrowed to W = 2 um on PT with its
-cascode on CPT, and the input (W = 1 um, L = 19 um, body on its source, the current density
-of a quad finger) has its gate at VX. A 2:1 n-mirror sinks half the replica current from OKN
-against four pfets of W = 1.8 um, L = 20 um in series on PT, so OK rises once the replica keeps
-about 90 % of its current. VX is ten PB pfets of W = 1 um, L = 16 um (about I0 in all) into RX,
-46 res_high_po segments of RB's size, 1.40 V at tt_27_3v3: I0 times a resistance of RB's kind
-moves little over temperature and resistor corner. OFF, high while the reference is off and in
-power-down, holds OKN at VDD and OK low. The reference of the
-comparison sits on PT because a PB pfet of W = 1 um did not follow PT's long units over the
-corners, and OK then never rose at several of them. Until the reference moved to res_high_po
-(section Resistor temperature coefficients), VX was one such pfet into 7.05 mm of xhigh_po,
-and until the front end of section Input headroom the replica input was W = 0.42 um,
-L = 20 um with 39 segments of RX.
+its tail runs at about I0/8. The tail is a long p-unit narrowed to W = 2 um on PT with its
+cascode on CPT, and the input (W = 1 um, L = 19 um, body on its source, the current density of a
+quad finger) has its gate at VX. A 2:1 n-mirror sinks half the replica current from OKN against
+a reference on PT, so OK is high while the replica keeps about 87 % of its current. The mirror's
+units are three nfets of W = 1 um, L = 20 um in series, and the reference is five pfets of
+W = 2.22 um, L = 20 um and one of L = 1.5 um in series. These long devices run in strong
+inversion, so their mismatch moves the comparison by 1 to 2 %, well inside its margin of about
+12 %.
+
+OKB, an inverter of OKN, feeds the output, OK = NOR(NOT OKB, OFF), and also drives XOHS, which
+shorts the reference's short device while OKN is high. That raises the reference by 1.5 %, so
+OK rises a little above the VDD where it falls. Because the feedback takes its gate from the
+inverter that the output sees, the loop regenerates wherever OKB is between the levels, and
+neither OKB nor OK can rest there. OFF, high while the reference is off and in power-down, holds
+OKN at VDD and OK low.
+
+VX is a diode of twelve nfets of W = 1 um, L = 20 um in series, fed with I0/8 by eight p-units in
+series on PB. It is 1.41 V at tt_27_3v3 and rises by 62 mV from -40 C to 85 C at tt, with I0 and
+the diode's own small slope, about what the replica needs to follow the input stage over
+temperature. VX moves by about 0.3 V for an e-fold of its current, so the bias distribution's
+mismatch reaches the trip far less than through I0 times a resistor, which moves by the whole
+1.4 V. The detector draws 0.17 uA at tt_27_3v3, 0.15 uA at ss_m40_3v0_rchigh and 0.21 uA at
+ff_85_3v6_rclow (operating points of the block as a follower with a meter on the detector's
+supply, ``signoff sim`` on a copy of the working tree of this change, 2026-12-26).
 
 **Working minimum and trip point.** The working minimum is the lowest VDD at which each input
 tail, with the inputs at 1.1 V, keeps within 1 % of its current with the inputs at VREF (the
 tail_loss row's criterion). The supply bench reads it and OK's trip points on slow ramps of VDD
 (3.6 V to 2.3 V and back over 2 ms each), and the sizing script prints the same figures at all
 17 corners; a test holds the ramp's working minimum to DC operating points at tt_27_3v3 within
-10 mV. The plan asks for the trip point between the working minimum and 3.0 V. ``signoff run
-signoff/cfdda.toml`` on eight cores, on a copy of the working tree made just before commit
-96fb298 with that commit's netlist and its supply, powerdown and trim_step benches, 2026-12-25
-(volts):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - working minimum
-     - OK falls
-     - OK rises
-     - falls minus minimum
-   * - tt_27_3v3
-     - 2.941
-     - 2.812
-     - 2.825
-     - -0.129
-   * - tt_m40_3v0
-     - 2.920
-     - 2.840
-     - 2.852
-     - -0.079
-   * - tt_85_3v0
-     - 2.956
-     - 2.795
-     - 2.809
-     - -0.160
-   * - ss_m40_3v0
-     - 2.976
-     - 2.939
-     - 2.951
-     - -0.037
-   * - ss_85_3v0
-     - 3.014
-     - 2.888
-     - 2.902
-     - -0.126
-   * - ff_m40_3v0
-     - 2.866
-     - 2.742
-     - 2.754
-     - -0.124
-   * - ff_85_3v0
-     - 2.897
-     - 2.703
-     - 2.716
-     - -0.194
-   * - ss_m40_3v0_rclow
-     - 3.036
-     - 2.951
-     - 2.961
-     - -0.085
-   * - ss_m40_3v0_rchigh
-     - 2.928
-     - 2.938
-     - 2.950
-     - +0.009
-   * - ff_85_3v6_rclow
-     - 2.984
-     - 2.758
-     - 2.770
-     - -0.226
-   * - ff_85_3v6_rchigh
-     - 2.831
-     - 2.665
-     - 2.679
-     - -0.166
-
-OK rises below 3.0 V at every corner, 39 mV below it at worst (ss_m40_3v0_rclow; row
-ok_trip_headroom, met), but falls below the working minimum at 10 of the 11 corners (row
-ok_trip_over_working_min, missed and pending). The plan expected about 2.86 V at the slow
-corner; the block as sized needs 2.98 V at ss_m40_3v0 and more than 3.0 V at ss_85_3v0 and
-ss_m40_3v0_rclow, where the tail_loss row (judged at ss_m40_3v0 only) reads 1.21 % and 1.84 %
-at 3.0 V. There the window is empty, so no detector can meet the plan. The cause is the input
-stage's headroom: the quad's VSG is 1.57 V at ss_m40_3v0 with the inputs at 1.1 V, and the
-tail's long p-units leave about 0.3 V of knee. A study on a copy of the front end (2026-12-25)
-measured what it takes:
-
-- A VX fixed by hand at each corner puts the trip on the working minimum at 1.22 to 1.28 V, 45 mV
-  higher at 85 C than at -40 C and nearly the same over process and resistor corner; with the
-  present p-units even that fails at four corners.
-- Widening both pfets of the long p-unit from W = 4 um to 8 um lowers the working minimum by 70
-  to 110 mV (2.905 V at ss_m40_3v0, 2.908 at ss_85_3v0, 2.958 at ss_m40_3v0_rclow), and to 12 um
-  by a further 30 to 40 mV. At 12 um every corner has a window, but only for a VX of about
-  1.30 V held within about 10 mV over the corners at -40 C.
-- Fitted to the fixed-VX scan, the trip's distance from the working minimum spreads over the
-  corners by 189 mV with the resistor string that the detector uses (its VX alone by 153 mV),
-  by 212 mV with an nfet diode and a string, and by 92 mV with the difference of two nfet
-  diodes and a string, which was not built because it needs a third branch and a follower.
-
-The detector kept is the best of these for the rest of the sequencing: OK high at every 3.0 V
-corner, and as close to the working minimum as that allows. What it costs is measured by the
-powerup bench below: ready still rises after OUT has settled on a 10 ms ramp at every corner.
-
-The trip table rerun with the reference and VX of section Resistor temperature coefficients
-(``make sizing`` on the working tree of that change, 2026-12-26; the block has no xhigh_po, so
-the tempco bench reads the same), in volts, with OK's fall less the working minimum in mV:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - working minimum
-     - OK falls
-     - OK rises
-     - fall less minimum
-   * - tt_27_3v3
-     - 2.937
-     - 2.818
-     - 2.831
-     - -119
-   * - tt_m40_3v0
-     - 2.915
-     - 2.807
-     - 2.820
-     - -108
-   * - tt_m40_3v6
-     - 2.915
-     - 2.807
-     - 2.820
-     - -108
-   * - tt_85_3v0
-     - 2.947
-     - 2.829
-     - 2.843
-     - -118
-   * - tt_85_3v6
-     - 2.947
-     - 2.829
-     - 2.843
-     - -118
-   * - ss_m40_3v0
-     - 2.973
-     - 2.902
-     - 2.913
-     - -71
-   * - ss_m40_3v6
-     - 2.973
-     - 2.902
-     - 2.913
-     - -71
-   * - ss_85_3v0
-     - 3.011
-     - 2.921
-     - 2.934
-     - -90
-   * - ss_85_3v6
-     - 3.011
-     - 2.921
-     - 2.934
-     - -90
-   * - ff_m40_3v0
-     - 2.857
-     - 2.713
-     - 2.725
-     - -144
-   * - ff_m40_3v6
-     - 2.857
-     - 2.713
-     - 2.725
-     - -144
-   * - ff_85_3v0
-     - 2.883
-     - 2.736
-     - 2.750
-     - -147
-   * - ff_85_3v6
-     - 2.883
-     - 2.736
-     - 2.750
-     - -147
-   * - ss_m40_3v0_rclow
-     - 3.034
-     - 2.916
-     - 2.927
-     - -118
-   * - ss_m40_3v0_rchigh
-     - 2.930
-     - 2.898
-     - 2.911
-     - -32
-   * - ff_85_3v6_rclow
-     - 2.966
-     - 2.788
-     - 2.801
-     - -178
-   * - ff_85_3v6_rchigh
-     - 2.822
-     - 2.703
-     - 2.717
-     - -119
-
-OK now falls 32 to 178 mV below the working minimum at every corner, a spread of 146 mV, and
-rises 66 mV or more below 3.0 V. The working minimum lies above 3.0 V at ss_85_3v0 and
-ss_m40_3v0_rclow, as before.
-
-With the front end of section Input headroom the working minimum is 2.580 to 2.815 V, and the
-detector follows it: its replica input has the quad's current density, its replica tail and
-reference scale with the units, and RX went from 39 to 46 segments. The supply bench in
-``signoff run signoff/cfdda.toml --only spec`` on a copy of the working tree of that change
-(2026-12-26; the tempco bench reads the same), in volts, with OK's fall less the working
-minimum in mV:
+10 mV. The plan asks for the trip point between the working minimum and 3.0 V. The supply bench
+with nominal devices, ``signoff run signoff/cfdda.toml`` on eight cores on a copy of the
+working tree of this change, 2026-12-26 (volts, and OK's fall less the working minimum in mV):
 
 .. list-table::
    :header-rows: 1
@@ -3090,88 +2905,187 @@ minimum in mV:
      - fall less minimum
    * - tt_27_3v3
      - 2.698
-     - 2.796
+     - 2.784
      - 2.807
-     - +98
+     - +86
    * - tt_m40_3v0
      - 2.727
-     - 2.823
-     - 2.833
-     - +96
+     - 2.800
+     - 2.822
+     - +74
    * - tt_85_3v0
      - 2.670
-     - 2.782
+     - 2.768
      - 2.794
-     - +111
+     - +98
    * - ss_m40_3v0
      - 2.777
-     - 2.920
-     - 2.931
-     - +143
+     - 2.895
+     - 2.916
+     - +118
    * - ss_85_3v0
      - 2.724
-     - 2.867
-     - 2.879
-     - +142
+     - 2.873
+     - 2.901
+     - +149
    * - ff_m40_3v0
      - 2.677
-     - 2.723
-     - 2.735
-     - +47
+     - 2.709
+     - 2.732
+     - +33
    * - ff_85_3v0
      - 2.617
-     - 2.694
-     - 2.707
-     - +77
+     - 2.664
+     - 2.687
+     - +47
    * - ss_m40_3v0_rclow
      - 2.815
-     - 2.908
-     - 2.918
-     - +93
+     - 2.969
+     - 2.992
+     - +154
    * - ss_m40_3v0_rchigh
      - 2.749
-     - 2.937
-     - 2.949
-     - +188
+     - 2.836
+     - 2.861
+     - +88
    * - ff_85_3v6_rclow
      - 2.668
-     - 2.717
-     - 2.728
-     - +48
+     - 2.765
+     - 2.787
+     - +97
    * - ff_85_3v6_rchigh
-     - 2.580
-     - 2.683
-     - 2.696
-     - +104
+     - 2.579
+     - 2.589
+     - 2.615
+     - +10
 
-OK falls 47 to 188 mV above the working minimum, a spread of 142 mV, with 10 to 13 mV of
-hysteresis, and rises 51 mV or more below 3.0 V (ss_m40_3v0_rchigh). The narrowest window,
-3.0 V less the highest working minimum, is 185 mV, so the spread and the hysteresis fit with
-30 mV to spare. Both rows, ok_trip_over_working_min and ok_trip_headroom, are met, and so are
-their tempco rows. Most of the spread is VX: 1.324 V at ss_m40_3v0_rclow against 1.402 V at
-ss_m40_3v0_rchigh, where the low resistors give more I0 but less RX (``signoff sim`` operating
-points with the inputs at 1.1 V). On the way, with units of W = 12 um, the old replica input of
-W = 0.42 um, L = 20 um with RX of 42 segments fitted too (32 to 201 mV, a spread of 169 mV), and
-one of W = 0.42 um, L = 8 um with 46 segments spread by 144 mV but fell on the working minimum
-at ff_m40_3v0.
+OK falls 10 to 154 mV above the working minimum and rises 8 mV or more below 3.0 V
+(ss_m40_3v0_rclow), so ok_trip_over_working_min and ok_trip_headroom are met on nominal devices,
+with little to spare at ff_85_3v6_rchigh and ss_m40_3v0_rclow. The rise lies 21 to 28 mV above
+the fall on these 2 ms ramps. Of that gap 6.7 to 6.9 mV is the detector's hysteresis (the bench
+ok_mismatch in its full form, 0.02 V/ms each way, ``make benches-full BENCH=ok_mismatch`` at
+tt_27_3v3, ss_m40_3v0_rclow and ff_85_3v6_rchigh on the working tree of this change,
+2026-12-26); the rest is the lag of the ramp.
+
+**Under mismatch.** The trip moves with each part's devices by 34 to 39 mV (one sigma), about 30
+mV of it from the bias reference's PB diode and core through VX's current and the replica's, 7
+mV from the detector's own devices and 8 mV from PT's diode (ss_m40_3v0, each group's mismatch
+alone, on a copy of the netlist). The working minimum moves with the same bias, so the fall less
+the working minimum spreads less, by 13 to 17 mV. The supply bench under 40 fixed-seed mismatch
+samples at each of its corners (``signoff sim signoff/cfdda.toml supply --schematic --samples
+40`` on the working tree of this change, 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - working minimum, sigma
+     - fall, sigma
+     - fall less minimum: mean, sigma, least
+     - parts rising above 3.0 V
+     - parts falling below their minimum
+   * - tt_27_3v3
+     - 24 mV
+     - 36 mV
+     - 85, 15, +52 mV
+     - 0
+     - 0
+   * - tt_m40_3v0
+     - 24 mV
+     - 34 mV
+     - 73, 14, +44 mV
+     - 0
+     - 0
+   * - tt_85_3v0
+     - 25 mV
+     - 38 mV
+     - 96, 16, +62 mV
+     - 0
+     - 0
+   * - ss_m40_3v0
+     - 24 mV
+     - 35 mV
+     - 116, 14, +85 mV
+     - 1
+     - 0
+   * - ss_85_3v0
+     - 25 mV
+     - 39 mV
+     - 149, 16, +114 mV
+     - 1
+     - 0
+   * - ff_m40_3v0
+     - 24 mV
+     - 34 mV
+     - 32, 13, +3 mV
+     - 0
+     - 0
+   * - ff_85_3v0
+     - 25 mV
+     - 37 mV
+     - 46, 15, +12 mV
+     - 0
+     - 0
+   * - ss_m40_3v0_rclow
+     - 25 mV
+     - 36 mV
+     - 153, 15, +123 mV
+     - 14
+     - 0
+   * - ss_m40_3v0_rchigh
+     - 23 mV
+     - 34 mV
+     - 88, 14, +57 mV
+     - 0
+     - 0
+   * - ff_85_3v6_rclow
+     - 26 mV
+     - 39 mV
+     - 95, 16, +60 mV
+     - 0
+     - 0
+   * - ff_85_3v6_rchigh
+     - 24 mV
+     - 36 mV
+     - 9, 15, -24 mV
+     - 0
+     - 11
+
+At ss_m40_3v0_rclow the highest working minimum, 2.815 V, leaves the narrowest window, and the
+fall there sits 154 mV above it on nominal devices, so the spread does not fit: OK rises above
+3.0 V in 14 of the 40 parts. At ff_85_3v6_rchigh the fall sits only 10 mV above the working
+minimum, and in 11 of the 40 parts OK stays high down to as much as 24 mV below that part's own
+working minimum.
+
+The row ok_under_mismatch judges what a system sees. The bench ok_mismatch (benches/cfdda/
+ok_mismatch.sp) raises VDD from 2.3 V to the corner's supply and reads OK 250 us later, then
+lets VDD fall from 3.05 V to 2.95 V at 0.1 V/ms; the row needs OK within 10 % of VDD at rest and
+the fall at or below 3.0 V in each of 40 fixed-seed samples at nine corners. Run at all 17
+corners (``signoff sim signoff/cfdda.toml ok_mismatch --schematic --samples 40``, working tree
+of this change, 2026-12-26), it holds at 15 of them. In a share of parts OK stays low at 3.0 V:
+13 of 40 at ss_m40_3v0_rclow and 1 of 40 at ss_m40_3v0. Every one of those parts rests with OK
+at 0 V, no part at any corner rests with OK between the levels, and at 3.6 V every part's OK is
+high. The row stays on signoff/pending, and its three attempts are recorded in
+signoff/cfdda.toml. A trip sigma of about 11 mV at ss_m40_3v0_rclow, or a trip about 60 mV lower
+there with every other corner kept, would fit, and the present bias gives neither.
 
 **Power-down.** In power-down the bias reference's gates go to the rails, OFF holds the output
 pair's gates at their rails, Z and node A are held at VSS, and the detector stops. The OFF
 clamps now hold AP at VDD and AN at VSS too: with only the output gates clamped, the floating
 class-AB device MB1 conducted from the clamped PG to the clamped NG, 2.58 uA at tt_27_3v3 in an
 operating point with PD high (11.6 nA at ff_85_3v6, where AP settled elsewhere). With the clamps
-the block draws 0.20 nA (ss_m40_3v0) to 1.38 nA (ff_85_3v6) with PD high, against the 100 nA
-limit (row powerdown_current, the powerdown bench).
+the block draws 0.20 nA (ss_m40_3v0_rclow) to 1.65 nA (ff_85_3v6) with PD high, against
+the 100 nA limit (row powerdown_current, the powerdown bench, in the sign-off run of the table
+below).
 
 **Wake-up and ready.** The powerdown bench (benches/cfdda/powerdown.sp) releases PD through the
 controller with VDD settled, three times: a follower with IN1 at 0.7 V and at 1.1 V, and gain 8
 with IN1 at 1.1 V from Z at VSS. wake_us is the time from PD falling to OUT within 1 % of its
 expected value for good, and an end value more than 1 % off reads 10000. A fourth run releases
 PD 300 us into a 1 ms VDD ramp from 0 V, and the powerup bench does the same 3 ms into a 10 ms
-ramp; ready_margin_us is the time from OUT settled to ready rising in each run. The same sign-off
-run as the table above, at all 17 corners, but for the 10 ms ramp, whose first 50 mV now take
-15 us (the bench's header says why), from ``signoff sim signoff/cfdda.toml powerup
---schematic`` on the committed tree, 2026-12-25:
+ramp; ready_margin_us is the time from OUT settled to ready rising in each run. The 10 ms
+ramp's first 50 mV take 15 us (the bench's header says why). The sign-off run of the trip table
+above, at all 17 corners:
 
 .. list-table::
    :header-rows: 1
@@ -3180,25 +3094,25 @@ run as the table above, at all 17 corners, but for the 10 ms ramp, whose first 5
      - least or largest
      - corner
    * - ipd_na
-     - 1.38 nA largest
-     - ff_85_3v6 (and its rc corners)
+     - 1.65 nA largest
+     - ff_85_3v6
    * - wake_us, follower at 0.7 V
-     - 36.4 us largest
-     - ss_m40_3v0_rchigh
+     - 44.3 us largest
+     - ff_85_3v6_rchigh
    * - wake_us, follower at 1.1 V
-     - 40.5 us largest
+     - 41.7 us largest
      - ss_m40_3v0_rchigh
    * - wake_us, gain 8 from Z at VSS
-     - 88.9 us largest (46.9 us least, ff_85_3v6_rclow)
+     - 89.2 us largest (48.6 us least, ff_85_3v6_rclow)
      - ss_m40_3v0_rchigh
    * - ready_margin_us, settled VDD and 1 ms ramp
-     - 98.6 us least
+     - 98.3 us least
      - ss_m40_3v0_rchigh, gain 8
    * - ready_margin_us, 10 ms ramp
-     - 56.7 us least
-     - ff_85_3v6_rclow
+     - 149.8 us least
+     - ff_85_3v6_rchigh
    * - OUT's largest excursion past its expected value
-     - 692.6 mV
+     - 694.8 mV
      - ss_m40_3v0_rclow, follower at 0.7 V
 
 The excursion is OUT following Z down to VSS when the buffer wakes, before the loop brings it
@@ -3222,8 +3136,8 @@ edge after en, 91.9 us after it in this run):
      - 0
      - 0
    * - OUT within 1 % of 2.5 V for good
-     - 65.2 us
-     - 88.9 us
+     - 66.7 us
+     - 89.2 us
    * - ready rises (six clock edges after OK is seen)
      - 187.5 us
      - 187.5 us
@@ -3311,6 +3225,12 @@ its full form through ``signoff sim ... -D form=full``. The benches not listed h
      - every run
      - stops after the first wake run when OUT ends more than 1 % off 0.7 V, as under the
        fault reference_stuck; the figures that the rows read are the same
+   * - ok_mismatch
+     - VDD falls from 3.05 V to 2.4 V at 0.02 V/ms and rises back, and the run prints the
+       hysteresis too
+     - 3.05 V to 2.95 V at 0.1 V/ms, stopping where OK falls; the fall reads OK 1.4 mV late at
+       ss_m40_3v0_rclow (2.975 V against 2.976 V, ``signoff sim`` of both forms on the working
+       tree of this change, 2026-12-26)
 
 The difference bench's short form first held each level 20 us under the trapezoidal rule. Its
 gain error agreed with the full form within 0.008 percentage points at tt_27_3v3 and

@@ -384,9 +384,9 @@ The plan's review of its step 4 sections lists R37 to R41. Their state in the pr
      - The tempco bench (benches/cfdda/tempco.py) runs the figures that the xhigh_po coefficient
        moves at 17 corners, the step bench's three rows among them, and its rows hold them to
        the sign-off limits. With the coefficient, the reference of commit fe963b2 read 30.60
-       and 33.35 uA at codes 4 and 7, a 105.1 us wake-up and falling_edge_faster 0.950. RB, RC
-       and the OK detector's RX are now res_high_po, so the block holds no xhigh_po and reads the
-       same both ways: falling_edge_faster 1.137, 25.86 and 28.16 uA at ff_85_3v6_rclow, an
+       and 33.35 uA at codes 4 and 7, a 105.1 us wake-up and falling_edge_faster 0.950. RB and
+       RC are now res_high_po and the OK detector holds no resistor, so the block holds no
+       xhigh_po and reads the same both ways: falling_edge_faster 1.137, 25.86 and 28.16 uA at ff_85_3v6_rclow, an
        86.95 us wake-up, 52.55 degrees at gain 8 and 50.67 on the X loop (doc/cfdda.rst,
        section Resistor temperature coefficients; ``signoff run`` of the change's working
        tree, 2026-12-26).
@@ -402,14 +402,15 @@ The plan's review of its step 4 sections lists R37 to R41. Their state in the pr
      - The extracted netlist; 35 mV of room to 2.85 V at ss_m40_3v0_rclow.
    * - R39
      - The supply bench and the sizing script print OK's trip points against the working
-       minimum, the same both ways. With the replica input at the quad's current density and
-       46 segments of RX, OK falls 47 to 188 mV above the working minimum (a spread of 142 mV)
-       with 10 to 13 mV of hysteresis, inside the narrowest window of 185 mV, and rises 51 mV or
-       more below 3.0 V; ok_trip_over_working_min and ok_trip_headroom and their tempco rows
-       are met at 11 corners (the same run; doc/cfdda.rst, section Power-down, OK and the
-       controller). Before, the fall lay 32 to 178 mV below the working minimum.
-     - The extracted netlist; most of the spread is VX, which follows I0 times RX over the
-       resistor corners.
+       minimum, the same both ways. On nominal devices OK falls 10 to 154 mV above the working
+       minimum (a spread of 144 mV) and rises 8 mV or more below 3.0 V, so
+       ok_trip_over_working_min and ok_trip_headroom and their tempco rows are met at 11
+       corners; the rise lies 21 to 28 mV above the fall on the bench's 2 ms ramps, 6.7 to 6.9
+       mV of it the detector's hysteresis (``signoff run`` on a copy of the working tree of
+       the change, 2026-12-26; doc/cfdda.rst, section Power-down, OK and the controller).
+     - The extracted netlist. Under mismatch the fall less the working minimum spreads by 13
+       to 17 mV (one sigma), which does not fit the window at ss_m40_3v0_rclow and
+       ff_85_3v6_rchigh; the row ok_under_mismatch is missed and pending.
    * - R40
      - The swap renames and counts both kit names, fails on any xhigh_po instance left, and
        tests/test_tempco.py plants a patch that stops renaming the generic name, which must
@@ -463,9 +464,8 @@ and the tempco bench a fourth.
        studied comes near.
      - Covered on the schematic since the input-headroom change (R38, R39): the quad of two
        fingers of W = 6 um, L = 13 um and tail units of W = 8 um put the working minimum at
-       2.580 to 2.815 V, and with the replica input at the quad's current density OK falls 47 to
-       188 mV above it and rises 51 mV or more below 3.0 V. ready_after_slow_ramp reads
-       325.6 us at worst (ff_85_3v6_rclow).
+       2.580 to 2.815 V, and OK falls 10 to 154 mV above it and rises 8 mV or more below 3.0 V
+       on nominal devices. ready_after_slow_ramp reads 149.8 us at worst (ff_85_3v6_rchigh).
    * - Under ``set ngbehavior=hsa``, which signoff sets, ngspice solves every point of a DC
        sweep from zero by gmin stepping, about 0.5 s a point in the block.
      - The difference bench reads its sweep from one staircase transient: 3 s a run instead of
@@ -478,9 +478,14 @@ and the tempco bench a fourth.
        2.767 V, before OUT had settled.
      - VX was I0/10 into xhigh_po, which had cancelled RB's and RC's resistance while they
        were xhigh_po too. With them on res_high_po, whose resistance rises 6 % from -40 C to
-       85 C, VX fell with I0 at the hot corners. VX is now ten of the same pfets into 39
-       res_high_po segments, which brings it back at the hot corners (1.181 V at
-       ff_85_3v6_rclow) for about 0.5 uA more supply current.
-     - Covered on the schematic: ready_after_slow_ramp 194.9 us at worst (doc/cfdda.rst,
-       section Resistor temperature coefficients).
+       85 C, VX fell with I0 at the hot corners. VX then became ten of the same pfets into 39
+       res_high_po segments, which brought it back at the hot corners (1.181 V at
+       ff_85_3v6_rclow) for about 0.5 uA more supply current; it is now an n-diode fed with
+       I0/8 (next row).
+     - Covered on the schematic: ready_after_slow_ramp 149.8 us at worst (ff_85_3v6_rchigh;
+       doc/cfdda.rst, section Power-down, OK and the controller).
+   * - Under mismatch OK stayed low or rested mid-level in a share of parts.
+     - VX, I0 into a resistor, carried the bias's mismatch; now an n-diode, with feedback from
+       OKB.
+     - Open: 14 of 680 parts stay low at 3.0 V.
 

@@ -26,7 +26,7 @@ def test_a_netlist_that_differs_from_the_sizes_fails_the_check(tmp_path):
 
 def test_a_missing_block_or_a_bad_count_fails(tmp_path):
     netlist = tmp_path / "cfdda.spice"
-    netlist.write_text(open(chains.NETLIST).read().replace("* chain ROK", "* ROK"))
+    netlist.write_text(open(chains.NETLIST).read().replace("* chain RB", "* RB"))
     assert chains.main(["--check", "--netlist", str(netlist)]) == 2
     sizes = tmp_path / "sizes.toml"
     sizes.write_text(open(chains.SIZES).read().replace("segments = 101", "segments = 0"))

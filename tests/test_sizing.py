@@ -224,7 +224,7 @@ def test_sizes_file_with_a_bad_series_count_fails(tmp_path, value):
         sizing.load_sizes(str(path))
 
 
-def test_the_netlist_carries_the_bias_reference_s_sizes():
+def test_the_netlist_carries_the_bias_reference_s_and_the_ok_detector_s_sizes():
     bias = sizing.load_sizes()["bias"]
     lines = instances(open(sizing.NETLIST).read(), "cfdda_bias")
 
@@ -235,11 +235,14 @@ def test_the_netlist_carries_the_bias_reference_s_sizes():
         found = [l for l in lines if re.fullmatch(rf"{name}\d+", l[0])]
         assert len(found) == res["segments"], name
         assert all(l[4] == res["model"] and size(l, "l") == res["l"] for l in found), name
-    rx = sizing.load_sizes()["ok"]["rx"]
-    found = [l for l in instances(open(sizing.NETLIST).read(), "cfdda_ok")
-             if re.fullmatch(r"XOR\d+", l[0])]
-    assert len(found) == rx["segments"]
-    assert all(l[4] == rx["model"] and size(l, "l") == rx["l"] for l in found)
+    ok = sizing.load_sizes()["ok"]
+    detector = instances(open(sizing.NETLIST).read(), "cfdda_ok")
+    source = [l for l in detector if re.fullmatch(r"XOVS\d+", l[0])]
+    assert len(source) == ok["vx_source"]
+    assert all(l[2] == "PB" and (size(l, "w"), size(l, "l")) == (4.0, 4.0) for l in source)
+    diode = [l for l in detector if re.fullmatch(r"XOVD\d+", l[0])]
+    assert len(diode) == ok["vx_diode"]
+    assert all(l[2] == "VX" and (size(l, "w"), size(l, "l")) == (1.0, 20.0) for l in diode)
     [mct1] = [l for l in lines if l[0] == "XMCT1"]
     assert (size(mct1, "w"), size(mct1, "l")) == (bias["sense"]["w"], bias["sense"]["l"])
     assert mct1[5].endswith(bias["sense"]["type"] + "_g5v0d10v5")
@@ -306,8 +309,8 @@ def test_supply_budget_counts_the_trim_code_and_the_widened_source():
     i0 = 0.5e-6
     clean = sizing.supply_hand(sizes, i0)
     # code 4: I_SB = 4 I0 = 2 uA; the stacks draw I_SB and the output pair I_SB; the reference
-    # 2.5 I0 (its two branches and the CTAT branch's sense device, I0/2); OK's detector 1.2 I0
-    assert clean == pytest.approx(37.95 * i0)
+    # 2.5 I0 (its two branches and the CTAT branch's sense device, I0/2); OK's detector 0.3 I0
+    assert clean == pytest.approx(37.05 * i0)
     assert sizing.supply_hand(sizes, i0, code=7) - clean == pytest.approx(2 * 1.5 * i0)
     assert sizing.supply_hand(sizes, i0, widen=4) - clean == pytest.approx(3 * 2 * 4 * i0)
 

@@ -17,7 +17,6 @@ SIZES = os.path.join(HERE, "sizes.toml")
 CHAINS = {
     "RB": ("XRB", "RS", "VSS", "RB", "VSS", ("bias", "rb")),
     "RC": ("XRC", "VC", "VSS", "RC", "VSS", ("bias", "rc")),
-    "ROK": ("XOR", "VX", "VSS", "VX", "VSS", ("ok", "rx")),
 }
 
 

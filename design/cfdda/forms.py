@@ -15,7 +15,7 @@ CONFIG = "signoff/cfdda.toml"
 NOMINAL = "tt_27_3v3"
 
 # the benches whose decks take full_form, which the run command runs in both forms
-SHORT_FORMS = ["difference", "step", "powerup", "trim_step"]
+SHORT_FORMS = ["difference", "step", "powerup", "trim_step", "ok_mismatch"]
 
 # figures compared, bench -> {figure: kind}; the benches with one form are here too, so that
 # compare can hold two runs of them against each other after a change to a deck
@@ -102,6 +102,12 @@ FIGURES = {
     "supply": {
         "trip_over_min_v": "volt",
         "trip_headroom_v": "volt",
+    },
+    "ok_mismatch": {
+        "ok_rest_v": "volt",
+        "iq_rest_ua": "current",
+        "ok_trip_down_v": "volt",
+        "ok_margin_v": "volt",
     },
 }
 

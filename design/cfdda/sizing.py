@@ -75,11 +75,14 @@ printed as 1.1 V + VSG + knee, hand beside the bench. The hand VSG is MP3's EKV 
 tail's current; the hand knee is VDD less the pair's source at the supply where the hand tail's
 loss reaches 1 %, the hand tail being solved at each supply tried with the units' lambda read
 there. The hand working minimum is judged within 60 mV at every corner. Beside the VDD where OK
-falls and rises it prints OK's fall less the working minimum and the hysteresis, and whether
-OK's trip lies between the working minimum and 3.0 V, the plan's window. Over the corners it
-gives the spread of that fall less the working minimum, the largest hysteresis and the
-narrowest window (3.0 V less the largest working minimum); spread plus hysteresis must fit in
-that window.
+falls and rises it prints OK's fall less the working minimum and the gap between the rise and
+the fall (the detector's hysteresis and the lag of the bench's 2 ms ramps), and
+whether OK's trip lies between the working minimum and 3.0 V, the plan's window. Over the
+corners it gives the spread of that fall less the working minimum, the largest gap and the
+narrowest window (3.0 V less the largest working minimum); spread plus gap must fit in that
+window. These are nominal devices only: under mismatch the trip spreads further, which the
+bench ok_mismatch and its row ok_under_mismatch judge (doc/cfdda.rst, section Power-down, OK
+and the controller).
 
 Not yet printed: the off device's current at +-200 mV against the 3 sigma tail and mirror
 imbalance, and the leakage of the off transistors at ff_85_3v6.
@@ -139,7 +142,7 @@ def load_sizes(path=SIZES):
         float(bias["k_ratio"])
         for key in ("type", "w", "l"):
             bias["unit"][key]
-        for res in (bias["rb"], bias["rc"], data["ok"]["rx"]):
+        for res in (bias["rb"], bias["rc"]):
             for key in ("model", "w", "l", "segments"):
                 res[key]
         for key in ("type", "w", "l"):
@@ -1404,7 +1407,8 @@ def finite(value):
 def trip_spread(figures, ceiling=TRIP_CEILING):
     """OK's trip against the working minimum over the corners, from each corner's
     working_min_v, ok_trip_down_v and ok_trip_up_v (a dict by corner name): the spread of
-    trip_down - working_min (largest less least), the largest hysteresis trip_up - trip_down,
+    trip_down - working_min (largest less least), the largest gap trip_up - trip_down (the
+    hysteresis and the ramp's lag, under the key hysteresis),
     the narrowest window (ceiling less the largest working minimum), whether spread plus
     hysteresis fits in that window, and the corners where each was found. A corner whose
     figures are missing or not finite is listed in unjudged and nothing fits, nor does an
@@ -1784,9 +1788,10 @@ def main(argv=None):
         print(f"worst working-minimum error {worst_min * 1e3:.0f} mV")
 
         print(f"\nOK's trip point against the working minimum, from ngspice on slow ramps "
-              f"(benches/cfdda/supply.sp); the window is [working minimum, {TRIP_CEILING:g} V]")
+              f"(benches/cfdda/supply.sp) with nominal devices; the window is [working minimum, "
+              f"{TRIP_CEILING:g} V]")
         print(f"{'corner':20} {'minimum':>8} {'OK falls':>8} {'OK rises':>8} {'falls-min':>9} "
-              f"{'hysteresis':>10}  window")
+              f"{'rise-fall':>10}  window")
         for name in names:
             v = res[name]["supply"]
             missed = trip_window(v["working_min_v"], v["ok_trip_down_v"], v["ok_trip_up_v"])
@@ -1803,14 +1808,14 @@ def main(argv=None):
             misses.append("OK trip over the corners: unjudged")
         else:
             print(f"falls-min spread {trip['spread'] * 1e3:.0f} mV ({trip['least']} to "
-                  f"{trip['largest']}), largest hysteresis {trip['hysteresis'] * 1e3:.0f} mV "
+                  f"{trip['largest']}), largest rise-fall gap {trip['hysteresis'] * 1e3:.0f} mV "
                   f"({trip['widest']}), narrowest window {trip['window'] * 1e3:.0f} mV "
                   f"({TRIP_CEILING:g} V less {trip['highest']}'s minimum)")
             total = (trip["spread"] + trip["hysteresis"]) * 1e3
-            print(f"spread + hysteresis {total:.0f} mV "
+            print(f"spread + rise-fall gap {total:.0f} mV "
                   f"{'fits' if trip['fits'] else 'DOES NOT FIT'} in {trip['window'] * 1e3:.0f} mV")
             if not trip["fits"]:
-                misses.append(f"OK trip: spread + hysteresis {total:.0f} mV past the "
+                misses.append(f"OK trip: spread + rise-fall gap {total:.0f} mV past the "
                               f"{trip['window'] * 1e3:.0f} mV window")
 
         print("\nplan targets missed: " + ("; ".join(misses) if misses else "none"))

@@ -74,7 +74,7 @@ corners the row names), tail_loss, and offset_3sigma and the project's
 gain_error_mismatch under 40 mismatch samples at tt_27_3v3, ss_m40_3v0 and ff_85_3v6
 (doc/cfdda.rst). The bias reference adds a CTAT current to its PTAT one, so that I0 moves by
 1.15 times between -40 C and 85 C instead of 1.57 (doc/cfdda.rst, section Bias reference).
-Its resistors and the OK detector's are res_high_po, because ngspice holds the kit's xhigh_po
+Its resistors are res_high_po, because ngspice holds the kit's xhigh_po
 flat over temperature: the tempco bench (benches/cfdda/tempco.py) reruns the figures that
 xhigh_po's temperature coefficient moves, with the coefficient written into a run-time copy of
 the kit's subcircuit, and its rows hold them to the sign-off limits at 17 corners. The block
@@ -88,8 +88,11 @@ runs inside ngspice in the powerdown, powerup and trim_step benches, which hold
 powerdown_current, wake_time and the project's rows ready_after_settled, ready_after_slow_ramp
 and trim_code_step at all 17 corners, and the supply bench holds the project's row
 ok_trip_headroom and ok_trip_over_working_min, with OK's trip between the working minimum and
-3.0 V at all 11 corners (doc/cfdda.rst, section Power-down, OK and the controller); the faults
-reference_stuck and ctrl_code_jumps are caught.
+3.0 V at all 11 corners on nominal devices (doc/cfdda.rst, section Power-down, OK and the
+controller); the faults reference_stuck and ctrl_code_jumps are caught. Under device mismatch
+OK stays low at 3.0 V in a share of parts, 13 of 40 samples at ss_m40_3v0_rclow and one of 40
+at ss_m40_3v0, so the project's row ok_under_mismatch is missed and stands on signoff/pending
+with its three attempts; no part rests with OK between the levels.
 The block is not laid out, and the sizing script does not yet print the off device's current
 at ±200 mV or the leakage of the off devices, so `signoff run signoff/cfdda.toml` ends SIGNOFF
 OPEN, with every row, cell and fault of its specification that is not built or not met on
@@ -109,4 +112,4 @@ outside CI, `python design/cfdda/swing_study.py` the swing bench's sensitivity t
 gmin, and `make bias-study` the bias reference alone at 17 corners (start-up, power-down, VDD
 ramps and its CTAT loop's margin) (doc/cfdda.rst, sections Offset, Output swing and Bias
 reference). The MIM capacitor and the poly
-resistors (res_high_po in the bias reference, the OK detector and the buffer) are not drawn yet.
+resistors (res_high_po in the bias reference and the buffer) are not drawn yet.
