@@ -3506,3 +3506,13 @@ same way, was green in 1474 s: make 18 s, pytest 125 s, check-layout 4 s, the si
 sign-off 262 s and the block's 905 s (spec 779 s, faults 126 s), inside the plan's 20 minutes.
 The library's sign-off, which the change does not touch, took 14 % longer than in the run
 above, so part of the rise is the machine's.
+
+With the bench ok_mismatch (40 samples at nine corners, 360 runs), ``.ci/run`` on a fresh clone
+of commit f8befeb, pinned the same way, was green in 2549 s: make 18 s, pytest 170 s,
+check-layout 7 s, the sizing script 187 s, the library's sign-off 478 s and the block's 1688 s
+(spec 1484 s, faults 202 s). That is past the plan's 20 minutes for the schematic-level
+sign-off, though inside its 35 minutes for the block with faults. The new bench takes about
+38 s a corner on two cores (``signoff sim`` of its 40 samples at ss_m40_3v0 and ff_85_3v6,
+taskset to two cores, 2026-12-26), about 345 s of the rise. The library's sign-off, which the
+change does not touch, took 478 s against 262 s in the run above, so most of the rest is the
+machine's.

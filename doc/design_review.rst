@@ -429,8 +429,11 @@ The plan's review of its step 4 sections lists R37 to R41. Their state in the pr
        commit f9a1312 pinned to two cores (1291 s in all), 2026-12-26. With the tail-loss row at 17
        corners, the front end of the input-headroom change and the difference deck in the
        tempco bench it took 905 s on a fresh clone of commit 26babac (1474 s in all, with the
-       library's unchanged sign-off 14 % slower than in the run before).
-     - Extraction and the parts' own sign-off add more in step 5.
+       library's unchanged sign-off 14 % slower than in the run before). With the bench
+       ok_mismatch, about 345 s of it, it took 1688 s on a fresh clone of commit f8befeb (2549 s
+       in all, with the library's unchanged sign-off 478 s against 262 s), past the 20 minutes.
+     - Extraction and the parts' own sign-off add more in step 5; the block's sign-off is
+       past the plan's 20 minutes for the schematic level.
 
 Findings of step 4
 ------------------
