@@ -4,15 +4,18 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "design", "cfdda"))
+from mcstats import NUMBER  # noqa: E402
+
 DECK = os.path.join(ROOT, "benches", "cfdda", "ok_mismatch.sp")
 STANDIN = os.path.join(ROOT, "tests", "cases", "ok_standin.spice")
 FORMS = {form: os.path.join(ROOT, "benches", "cfdda", f"form_{form}.inc")
          for form in ("short", "full")}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # a stand-in that trips at 2.9 V and draws 3.0 V / 150 kOhm = 20 uA at a 3.0 V corner
 BASE = {"vdd": 3.0, "vtrip": 2.9, "vtrip_up": 2.9, "tswitch": 1.0, "oklevel": -1, "rleak": 150e3}
