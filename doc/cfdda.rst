@@ -3064,10 +3064,13 @@ the fall at or below 3.0 V in each of 40 fixed-seed samples at nine corners. Run
 corners (``signoff sim signoff/cfdda.toml ok_mismatch --schematic --samples 40``, working tree
 of this change, 2026-12-26), it holds at 15 of them. In a share of parts OK stays low at 3.0 V:
 13 of 40 at ss_m40_3v0_rclow and 1 of 40 at ss_m40_3v0. Every one of those parts rests with OK
-at 0 V, no part at any corner rests with OK between the levels, and at 3.6 V every part's OK is
-high. The row stays on signoff/pending, and its three attempts are recorded in
-signoff/cfdda.toml. A trip sigma of about 11 mV at ss_m40_3v0_rclow, or a trip about 60 mV lower
-there with every other corner kept, would fit, and the present bias gives neither.
+at 0 V, no part at any signed-off corner rests with OK between the levels, and at 3.6 V every
+part's OK is high. At ss_85_3v0_rclow, a crossing that sign-off does not run, OK fails at 3.0 V
+in a larger share of parts still, and a part without mismatch rises at 3.0 V itself there,
+because VX follows I0, which rises at the low resistor corner. The row stays on signoff/pending,
+and its three attempts are recorded in signoff/cfdda.toml. A trip sigma of about 11 mV at
+ss_m40_3v0_rclow, or a trip about 60 mV lower there with every other corner kept, would fit, and
+the present bias gives neither.
 
 **Power-down.** In power-down the bias reference's gates go to the rails, OFF holds the output
 pair's gates at their rails, Z and node A are held at VSS, and the detector stops. The OFF

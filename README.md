@@ -91,7 +91,8 @@ ok_trip_headroom and ok_trip_over_working_min, with OK's trip between the workin
 3.0 V at all 11 corners on nominal devices (doc/cfdda.rst, section Power-down, OK and the
 controller); the faults reference_stuck and ctrl_code_jumps are caught. Under device mismatch
 OK stays low at 3.0 V in a share of parts, 13 of 40 samples at ss_m40_3v0_rclow and one of 40
-at ss_m40_3v0, so the project's row ok_under_mismatch is missed and stands on signoff/pending
+at ss_m40_3v0, and a larger share still at ss_85_3v0_rclow, a crossing outside the signed-off
+corners, so the project's row ok_under_mismatch is missed and stands on signoff/pending
 with its three attempts; no part rests with OK between the levels.
 The block is not laid out, and the sizing script does not yet print the off device's current
 at ±200 mV or the leakage of the off devices, so `signoff run signoff/cfdda.toml` ends SIGNOFF
