@@ -93,7 +93,7 @@ controller); the faults reference_stuck and ctrl_code_jumps are caught. Under de
 OK stays low at 3.0 V in a share of parts, 13 of 40 samples at ss_m40_3v0_rclow and one of 40
 at ss_m40_3v0, and a larger share still at ss_85_3v0_rclow, a crossing outside the signed-off
 corners, so the project's row ok_under_mismatch is missed and stands on signoff/pending
-with its three attempts; no part rests with OK between the levels.
+with its three attempts; at no signed-off corner does a part rest with OK between the levels.
 The block is not laid out, and the sizing script does not yet print the off device's current
 at ±200 mV or the leakage of the off devices, so `signoff run signoff/cfdda.toml` ends SIGNOFF
 OPEN, with every row, cell and fault of its specification that is not built or not met on
